@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was written, by reading and hand calculation from the specification and
+the plan alone. A second reading of the plan added the cases D1 and D2. Each finding is kept with its failing case,
+its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
+is missed) or M (a margin or a measurement is wrong).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 32 24
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - RF level at the combiner node overstated 2.8 times. At -30 dBm a matched node sees 10 mV peak, so the
+       output falls under 10 mV at slow_hot.
+     - S
+     - Level plan rebuilt from 10 mV. The RF gain of about 3 comes from the combiner loads, never from R_F or M5,
+       and the S1 and S2 poles stay above 5 GHz.
+     - core_levels prints the RF at the node and at the detector gates. The beat bench holds baseband_output.
+   * - R2
+     - The planned LO of 220 mV per side switched the combiner off for about 30% of the cycle, so it became a
+       multiplying mixer.
+     - S
+     - LO at the combiner gates cut to 75 to 95 mV, combiner at 4 mA with PMOS sources beside the loads.
+     - core_levels prints the smallest current of each side over the LO cycle as a share of its bias.
+   * - R3
+     - Steering current between two fixed pairs weights them by gm, so the end steps of the phase trim reached
+       0.55 to 1.2 degrees at slow_hot.
+     - S
+     - Binary-weighted slices with a direct and a lagged pair each, both at the unit current density, so the
+       weights are linear in the code.
+     - The phase bench measures every code at 2.4 GHz by transient at -10 dBm and prints the AC sweep beside it.
+   * - R4
+     - CI time undercounted. The trim bench alone needs 80 to 110 CPU minutes, and a fault aimed at a trim row
+       would rerun 160 samples.
+     - S
+     - CPU time of every bench measured and recorded. Faults are aimed only at short benches.
+     - The CPU table in the datasheet.
+   * - R5
+     - The balun's common-gate device carried less bias than its signal current at slow_cold.
+     - S
+     - A shunt rppd takes part of the 50 ohm match, so the common-gate device runs near 4.5 mS.
+     - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance.
+   * - R6
+     - The detectors' LO-frequency current gave 3 to 6 mV of differential ripple at the output.
+     - M
+     - About 6 pF at each virtual ground, with the loop compensated with it in place.
+     - The beat bench prints the ripple at f_LO. The loop bench includes the capacitors.
+   * - R7
+     - ATRIM LSB window misstated.
+     - M
+     - LSB window 0.55 to 2.0 mV, nominal 1.2 mV.
+     - The trim bench prints the LSB of every sample.
+   * - R8
+     - One trim word cannot serve both bands.
+     - M
+     - The trim register holds PTRIM and ATRIM for each band and a band bit.
+     - Not built yet. The trim register is on the pending list.
+   * - R9
+     - The baseband bandwidth left its window at fast_cold with 3 kohm.
+     - M
+     - R_F about 4 kohm with C_F about 1.5 pF.
+     - The loop bench prints the closed-loop bandwidth.
+   * - R10
+     - A model fitted to small-signal gains puts 1.5 to 2.7 dB more LO at the detectors.
+     - M
+     - The model takes its parameters from block runs at -10 dBm LO.
+     - Not built yet. The model is on the pending list.
+   * - D1
+     - The difference amplifier can latch at power-up with its inputs near 0.1 V and its outputs at a rail, while
+       the start-up row checks only the bias.
+     - S
+     - See the diffamp section of the datasheet.
+     - The startup bench ramps the whole channel fast and slowly and fails unless the supply current and both
+       outputs reach their operating values.
+   * - D2
+     - Slow transistors are never simulated with fast passives, which is the worst headroom case.
+     - S
+     - Not fixed yet.
+     - Listed on the pending list until the crossings are run.

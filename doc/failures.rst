@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each failure met while the channel was built is kept here with its cause and its fix. Block figures are from the
+block testbenches named in each note, at the typical corner unless a corner is named.
+
+Difference amplifier latched at power-up
+----------------------------------------
+
+With the supply ramped from 0 V and both outputs starting at 0 V, the outputs of a version without start-up devices
+stayed at 7 mV (typ) and 12 mV (slow_cold). R_F held the inputs near the outputs, the NMOS input pair stayed off, the
+first-stage outputs stayed at VDD and the PMOS second stage never turned on. Two NMOS devices now share the input
+tail with their gates at VDD/2 (XM3 and XM4 in ``diffamp_ota``). While the inputs sit below VDD/2 they carry the
+tail current into the first-stage outputs, and the CMFB, which drives the whole PMOS load, turns the loads off, so
+the first stage pulls down and the outputs rise. The startup bench ramps the whole channel in 1 us and in 100 us and
+fails unless both outputs and the supply current reach their operating values.
+
+Offset sweep by operating points stalled
+----------------------------------------
+
+The first trim bench swept the 128 ATRIM codes with one operating point each. Every operating point needed gmin
+stepping, and one of them had not converged after a minute. The codes are now stepped as one staircase in a single
+LO-off transient, 40 ns a code, so every step starts from the settled one before. The bench fails if a step has
+moved by more than 50 uV in its last 5 ns.
+
+Long PWL lists cut short by alter
+---------------------------------
+
+The staircase was first loaded with ``alter @va0[pwl] = [...]``. ngspice cut the longer lists short without a
+message, so ATRIM0 and later ATRIM1 stopped moving part of the way through the sweep, and the largest step read
+5.4 mV. The staircase is now written into the deck, and each pin has a DC source in series that sets the fixed code.
+
+Parameters in braces inside a B-source
+--------------------------------------
+
+The BPSK source was written with ``{1-mode}*(...)``. ngspice evaluated the braced term and dropped the product, so
+the carrier-alignment run saw no RF and chose a random carrier phase. B-source expressions now use the parameter
+names without braces, and a small deck confirmed that ``alterparam`` and ``reset`` change them.
+
+Comparison signs in control expressions
+---------------------------------------
+
+``<`` and ``>`` in a ``let`` line are read as redirections in ngspice's control language. The decks use ``lt`` and
+``gt``.
+
+Tight tolerances slowed every transient
+---------------------------------------
+
+``method=gear reltol=1e-4`` made a 150 ns LO-on transient of the whole channel take 96 s. With the default
+tolerances and 20 points a LO period it takes 34 s, and the LO-on offset moved by less than 5 uV. The option was
+dropped. It is kept in mind for 'timestep too small' failures, which have not been met.
+
+Combiner RF gain below plan
+---------------------------
+
+The combiner gives an RF gain of 2.3 to 2.4 from its common node to the detector gates with the LO present, against
+the planned 3, and the RF at the detector gates is about 19 mV at -30 dBm instead of 30 mV. At 1.2 V there is no
+room for a 0.3 V drain swing above the tail, the degeneration drop and the pair's saturation voltage. The detectors
+still give more beat current than planned (5.1 uA at 0.9 GHz and 3.8 uA at 2.4 GHz against 3.5 and 3.0 uA), so the
+baseband output is above plan. The gain is left as it is for the first cut.
+
+LO level after the buffer at 2.4 GHz
+------------------------------------
+
+lobuf gives 70 mV per side at 2.4 GHz at code 127 and 64 mV at slow_hot, against a budget of 75 to 95 mV. The
+single-pole lag alone gives 0.87 of the direct amplitude at 30 degrees, and the input and output poles take about
+as much again between 0.9 and 2.4 GHz. The combiner tolerates it in this cut: its smallest side current stays above
+half its bias. The buffer will get more gain at 2.4 GHz when the corners are closed.
+
+Virtual grounds above VDD/2
+---------------------------
+
+The NMOS input pair of the difference amplifier had no tail headroom with its inputs at VDD/2 on a 1.08 V supply.
+A PMOS source now drives 30 uA into each virtual ground through R_F, which lifts the inputs about 0.15 V above the
+output common mode. The detector replica was sized for 0.6 V at its output and now sees about 0.75 V, which moves
+the quiescent net detector current by about 1 uA, the same in both detectors.

@@ -1,0 +1,194 @@
+import math
+
+import pytest
+
+import trim
+
+
+def linear_sweep(lsb, offset=0.0):
+    return [offset + lsb * (code - trim.MID_CODE) for code in range(trim.CODES)]
+
+
+def test_cycle_mean_removes_whole_lo_periods():
+    period = 1 / 2.4e9
+    times = [index * period / 50 for index in range(50 * 400)]
+    values = [0.003 + 0.05 * math.sin(2 * math.pi * time / period) for time in times]
+    assert trim.cycle_mean(times, values, period, times[-1]) == pytest.approx(0.003, abs=2e-6)
+
+
+def test_cycle_mean_of_a_ramp_is_its_window_centre():
+    times = [index * 1e-10 for index in range(1001)]
+    values = [time * 1e6 for time in times]
+    period = 1e-9
+    end = times[-1]
+    centre = end - trim.AVERAGE_NS * 1e-9 / 2
+    assert trim.cycle_mean(times, values, period, end) == pytest.approx(centre * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("broken", [([0.0], [1.0]), ([0.0, 1e-9, 2e-9], [0.0, 1.0]), ([0.0, 1e-9], [0.0, math.nan])])
+def test_cycle_mean_refuses_broken_input(broken):
+    with pytest.raises(ValueError):
+        trim.cycle_mean(*broken, 1e-10, 1e-9)
+
+
+def test_cycle_mean_refuses_a_window_outside_the_run():
+    times = [index * 1e-9 for index in range(5)]
+    with pytest.raises(ValueError):
+        trim.cycle_mean(times, [0.0] * 5, 1e-9, 4e-9)
+
+
+def test_code_cancels_a_positive_offset_with_a_rising_trim():
+    sweep = linear_sweep(1.2e-3)
+    assert trim.chosen_code(6.0e-3, sweep) == trim.MID_CODE - 5
+
+
+def test_code_follows_the_sign_of_the_trim():
+    sweep = linear_sweep(-1.2e-3)
+    assert trim.chosen_code(6.0e-3, sweep) == trim.MID_CODE + 5
+    assert trim.chosen_code(-6.0e-3, sweep) == trim.MID_CODE - 5
+
+
+def test_code_scales_with_the_lsb():
+    assert trim.chosen_code(12.0e-3, linear_sweep(2.4e-3)) == trim.MID_CODE - 5
+    assert trim.chosen_code(12.0e-3, linear_sweep(1.2e-3)) == trim.MID_CODE - 10
+
+
+def test_code_ignores_a_common_shift_of_the_sweep():
+    assert trim.chosen_code(6.0e-3, linear_sweep(1.2e-3, offset=0.4)) == trim.MID_CODE - 5
+
+
+def test_code_stays_at_the_end_when_the_offset_is_out_of_reach():
+    assert trim.chosen_code(1.0, linear_sweep(1.2e-3)) == 0
+    assert trim.chosen_code(-1.0, linear_sweep(1.2e-3)) == trim.CODES - 1
+
+
+def test_range_is_the_weaker_side_in_both_orders():
+    lopsided = [value * (2 if value > 0 else 1) for value in linear_sweep(1e-3)]
+    assert trim.trim_range(lopsided) == pytest.approx(64e-3)
+    flipped = [-value for value in lopsided]
+    assert trim.trim_range(flipped) == pytest.approx(64e-3)
+
+
+def test_range_of_a_plain_sweep():
+    assert trim.trim_range(linear_sweep(1.2e-3)) == pytest.approx(63 * 1.2e-3)
+
+
+def test_largest_step_is_found_at_either_end():
+    sweep = linear_sweep(1e-3)
+    early = list(sweep)
+    early[1] += 2e-3
+    assert trim.largest_step(early) == pytest.approx(3e-3)
+    late = list(sweep)
+    late[-1] += 2e-3
+    assert trim.largest_step(late) == pytest.approx(3e-3)
+
+
+def test_largest_step_counts_a_falling_step():
+    sweep = linear_sweep(-1e-3)
+    sweep[40] -= 4e-3
+    assert trim.largest_step(sweep) == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("sweep", [[0.0] * 127, [0.0] * 129, [0.0] * 127 + [math.nan], [0.0] * 127 + ["0.1"], []])
+def test_a_garbled_sweep_fails(sweep):
+    for function in (trim.trim_range, trim.largest_step):
+        with pytest.raises(ValueError):
+            function(sweep)
+    with pytest.raises(ValueError):
+        trim.chosen_code(0.0, sweep)
+
+
+def test_a_missing_offset_fails():
+    with pytest.raises(ValueError):
+        trim.chosen_code(math.nan, linear_sweep(1e-3))
+
+
+def test_code_bits_are_binary_with_bit_0_first():
+    assert trim.code_bits(64) == [0, 0, 0, 0, 0, 0, 1]
+    assert trim.code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        trim.code_bits(128)
+
+
+def test_top_cell_is_taken_alone(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".include bias.spice\n.subckt sixport_i VDD VSS\nXB VDD VSS bias\n.ends sixport_i\n.subckt other A\n.ends\n")
+    assert trim.top_cell(netlist) == ".subckt sixport_i VDD VSS\nXB VDD VSS bias\n.ends sixport_i"
+    netlist.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(ValueError):
+        trim.top_cell(netlist)
+
+
+def settling_staircase(levels, hold, tau, points_per_hold=400):
+    times, values, previous = [], [], 0.0
+    for index, level in enumerate(levels):
+        for point in range(points_per_hold):
+            local = point * hold / points_per_hold
+            times.append(index * hold + local)
+            values.append(level + (previous - level) * math.exp(-local / tau))
+        previous = level
+    times.append(len(levels) * hold)
+    values.append(levels[-1] + (levels[-2] - levels[-1]) * math.exp(-hold / tau))
+    return times, values
+
+
+def test_staircase_levels_read_each_settled_step():
+    levels = [0.0012 * index for index in range(8)]
+    times, values = settling_staircase(levels, 40e-9, 4e-9)
+    found = trim.staircase_levels(times, values, 8, 40e-9)
+    assert found == pytest.approx(levels, abs=2e-6)
+
+
+def test_staircase_levels_keep_the_order_of_unequal_steps():
+    levels = [0.003, -0.002, 0.001, 0.0]
+    times, values = settling_staircase(levels, 40e-9, 3e-9)
+    assert trim.staircase_levels(times, values, 4, 40e-9) == pytest.approx(levels, abs=2e-6)
+
+
+def test_staircase_levels_refuse_an_unsettled_step():
+    times, values = settling_staircase([0.0, 0.05, 0.1], 40e-9, 20e-9)
+    with pytest.raises(ValueError):
+        trim.staircase_levels(times, values, 3, 40e-9)
+
+
+def test_staircase_levels_refuse_a_short_run():
+    times, values = settling_staircase([0.0, 0.001], 40e-9, 3e-9)
+    with pytest.raises(ValueError):
+        trim.staircase_levels(times, values, 3, 40e-9)
+
+
+def test_staircase_holds_each_code_for_its_step():
+    hold = 40e-9
+    points = trim.staircase(0, 1.2, hold)
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs[0] == (0.0, 0.0)
+    assert all(later[0] > earlier[0] for earlier, later in zip(pairs, pairs[1:]))
+
+    def level(time):
+        for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return pairs[-1][1]
+
+    for code in (0, 1, 2, 77, 127):
+        assert level(code * hold + hold / 2) == 1.2 * (code & 1)
+    top = list(zip(trim.staircase(6, 1.2, hold)[::2], trim.staircase(6, 1.2, hold)[1::2]))
+    assert [time for time, value in top if value == 1.2][0] == pytest.approx(64 * hold + 0.2e-9)
+
+
+def test_window_mean_of_a_known_signal():
+    times = [index * 1e-10 for index in range(101)]
+    values = [2.0 if time < 5e-9 else 4.0 for time in times]
+    assert trim.window_mean(times, values, 6e-9, 10e-9) == pytest.approx(4.0)
+    assert trim.window_mean(times, values, 0.0, 4e-9) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        trim.window_mean(times, values, 4e-9, 4e-9)
+
+
+def test_pwl_text_keeps_every_point_across_lines():
+    points = trim.staircase(0, 1.2, 40e-9)
+    text = trim.pwl_text(points)
+    assert text.startswith("pwl(") and text.endswith(")")
+    words = text[4:-1].replace("\n+", " ").split()
+    assert [float(word) for word in words] == pytest.approx(points, rel=1e-5, abs=1e-15)
+    assert max(len(line) for line in text.split("\n")) < 200
