@@ -1,17 +1,19 @@
 CONFIG := signoff/sixport_i.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: check test signoff pending typical blocks corners mc clean
+.PHONY: check test signoff pending typical blocks corners crossings mc clean
 
-# the test command: unit tests, then the whole sign-off
-check: test signoff pending
+# the test command: the open items, the unit tests, then the whole sign-off
+check: pending test signoff
 
 test:
 	cd tools && $(PYTHON) -m pytest -q
 
+# every configuration; a failing one fails the target after all have run
 signoff:
-	signoff run $(CONFIG) -j $(CORES)
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -23,15 +25,19 @@ typical:
 
 # block benches behind the design-review fixes
 blocks:
-	signoff sim $(CONFIG) balun core_levels loop phase --corner typ
+	{ echo "# written by make blocks on $$(date -u +%F)"; signoff sim $(CONFIG) balun core_levels loop phase --corner typ; } | tee runs/blocks.txt
 
 # every transistor row at every corner, mismatch left out
 corners:
-	signoff sim $(CONFIG) beat isolation compression phase loop startup --samples 0 | tee runs/corners.txt
+	{ echo "# written by make corners on $$(date -u +%F)"; signoff sim $(CONFIG) beat isolation compression phase loop startup --samples 0; } | tee runs/corners.txt
+
+# block benches at slow transistors with fast passives and the reverse, 1.08 V, both temperature ends
+crossings:
+	{ echo "# written by make crossings on $$(date -u +%F)"; signoff sim signoff/crossings.toml core_levels balun loop beat --corner ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot; } | tee runs/crossings.txt
 
 # offset trim over 200 mismatch samples at the typical corner
 mc:
-	signoff sim $(CONFIG) trim --corner typ --samples 200 | tee runs/mc.txt
+	{ echo "# written by make mc on $$(date -u +%F)"; signoff sim $(CONFIG) trim --corner typ --samples 200; } | tee runs/mc.txt
 
 clean:
 	rm -rf build

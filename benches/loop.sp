@@ -1,6 +1,7 @@
 diffamp loop gain, transimpedance and lo ripple
 .include ../circuits/bias.spice
 .include ../circuits/diffamp.spice
+.csparam vsupply={vdd}
 
 * both loops, broken at the amplifier outputs by tian probes
 * The miller capacitors stay on the amplifier side, so only the global loops are cut.
@@ -64,6 +65,8 @@ let supply_ma = -1e3*i(vddc)
 echo supply_ma = $&supply_ma
 echo outp_v = $&v(outp_c)
 echo outn_v = $&v(outn_c)
+let cm_error_pct = 100*((v(outp_c) + v(outn_c))/vsupply - 1)
+echo cm_error_pct = $&cm_error_pct
 
 * differential loop
 alter vprobep acmag=1

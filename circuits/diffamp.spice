@@ -2,8 +2,8 @@
 
 * bias
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 10 uA diode, keeps the pin above 0.3 V at fast_cold
-XRR1 VDD cref VSS rppd w=0.5u l=48u $ 25 k, cref at 3/4 vdd like the sense node
-XRR2 cref sref VSS rppd w=0.5u l=48u $ 25 k, sref at vdd/2
+XRR1 VDD cref VSS rppd w=0.5u l=67u $ 35 k, cref at 0.65 vdd like the sense node
+XRR2 cref sref VSS rppd w=0.5u l=29u $ 15 k, sref at vdd/2
 XRR3 sref VSS VSS rppd w=0.5u l=96u $ 50 k, 12 uA in the ladder
 
 * input level shift
@@ -51,14 +51,17 @@ XM13 cmr cmr VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 50 uA dummy diode for balan
 
 .subckt diffamp_sense VDD VSS OUTP OUTN SENSE
 
-* The sense node is pulled halfway to vdd. This halves the cm loop gain and puts the
-* cmfb pair gates at 3/4 vdd, where its tail has headroom.
+* The sense node takes half the output common mode, which halves the cm loop gain, and sits at
+* 0.65 vdd. At 3/4 vdd the cmfb pair left its diode load no headroom at ss, 85 C and 1.08 V,
+* and the amplifier settled with its outputs near 0.17 V.
 XRS1 OUTP SENSE VSS rppd w=0.5u l=60u $ 31 k, light load next to r_f
 XRS2 OUTN SENSE VSS rppd w=0.5u l=60u $ 31 k, light load next to r_f
-XRS3 VDD SENSE VSS rppd w=0.5u l=30u $ 15.6 k, equal to the two sense legs in parallel
+XRS3 VDD SENSE VSS rppd w=0.5u l=37.3u $ 19.4 k
+XRS4 SENSE VSS VSS rppd w=0.5u l=149u $ 77.5 k, with XRS3 puts the sense node at 0.65 vdd
 XCS1 OUTP SENSE cap_cmim w=8u l=8u $ 0.1 pF bypass, keeps the divider flat
 XCS2 OUTN SENSE cap_cmim w=8u l=8u $ 0.1 pF bypass, keeps the divider flat
-XCS3 VDD SENSE cap_cmim w=11.3u l=11.3u $ 0.2 pF bypass, keeps the divider flat
+XCS3 VDD SENSE cap_cmim w=10.3u l=10.3u $ 0.16 pF, same ratios as the divider
+XCS4 SENSE VSS cap_cmim w=5.2u l=5.2u $ 40 fF
 
 .ends diffamp_sense
 

@@ -22,12 +22,14 @@ is missed) or M (a margin or a measurement is wrong).
      - Level plan rebuilt from 10 mV. The RF gain of about 3 comes from the combiner loads, never from R_F or M5,
        and the S1 and S2 poles stay above 5 GHz.
      - core_levels prints the RF at the node and at the detector gates. The beat bench holds baseband_output.
+       The RF gain reached 2.3 to 2.4, not 3 (see the failure notes), and baseband_output is still met.
    * - R2
      - The planned LO of 220 mV per side switched the combiner off for about 30% of the cycle, so it became a
        multiplying mixer.
      - S
      - LO at the combiner gates cut to 75 to 95 mV, combiner at 4 mA with PMOS sources beside the loads.
-     - core_levels prints the smallest current of each side over the LO cycle as a share of its bias.
+     - core_levels prints the smallest current of each side over the LO cycle as a share of its bias (0.70 at
+       typical and 0.9 GHz).
    * - R3
      - Steering current between two fixed pairs weights them by gm, so the end steps of the phase trim reached
        0.55 to 1.2 degrees at slow_hot.
@@ -45,12 +47,15 @@ is missed) or M (a margin or a measurement is wrong).
      - The balun's common-gate device carried less bias than its signal current at slow_cold.
      - S
      - A shunt rppd takes part of the 50 ohm match, so the common-gate device runs near 4.5 mS.
-     - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance.
+     - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance
+       (0.55 and 0.28 dB at typical). The common-gate device runs near 5 mS, and its signal current is 45% of its
+       bias at typical, so slow_cold is still to be shown.
    * - R6
      - The detectors' LO-frequency current gave 3 to 6 mV of differential ripple at the output.
      - M
      - About 6 pF at each virtual ground, with the loop compensated with it in place.
-     - The beat bench prints the ripple at f_LO. The loop bench includes the capacitors.
+     - The beat bench prints the ripple at f_LO. The loop bench includes the capacitors. Still open: the ripple
+       at 0.9 GHz is 1.1 mV at typical and 1.8 mV at fast_cold.
    * - R7
      - ATRIM LSB window misstated.
      - M
@@ -65,7 +70,8 @@ is missed) or M (a margin or a measurement is wrong).
      - The baseband bandwidth left its window at fast_cold with 3 kohm.
      - M
      - R_F about 4 kohm with C_F about 1.5 pF.
-     - The loop bench prints the closed-loop bandwidth.
+     - The loop bench prints the closed-loop bandwidth (30 MHz at typical). The beat bench cannot, because no
+       small signal passes the rectifiers.
    * - R10
      - A model fitted to small-signal gains puts 1.5 to 2.7 dB more LO at the detectors.
      - M
@@ -75,11 +81,12 @@ is missed) or M (a margin or a measurement is wrong).
      - The difference amplifier can latch at power-up with its inputs near 0.1 V and its outputs at a rail, while
        the start-up row checks only the bias.
      - S
-     - See the diffamp section of the datasheet.
+     - Two NMOS devices share the input tail with their gates at VDD/2 and pull the first stage down while the
+       inputs are low. Without them the outputs stayed at 7 mV.
      - The startup bench ramps the whole channel fast and slowly and fails unless the supply current and both
        outputs reach their operating values.
    * - D2
      - Slow transistors are never simulated with fast passives, which is the worst headroom case.
      - S
-     - Not fixed yet.
-     - Listed on the pending list until the crossings are run.
+     - CROSSINGS_FIX
+     - ``make crossings``, recorded in ``runs/crossings.txt``.

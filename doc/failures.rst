@@ -74,3 +74,14 @@ The NMOS input pair of the difference amplifier had no tail headroom with its in
 A PMOS source now drives 30 uA into each virtual ground through R_F, which lifts the inputs about 0.15 V above the
 output common mode. The detector replica was sized for 0.6 V at its output and now sees about 0.75 V, which moves
 the quiescent net detector current by about 1 uA, the same in both detectors.
+
+Amplifier output common mode collapsed at ss with fast passives
+---------------------------------------------------------------
+
+At ss, 85 C and 1.08 V with fast passives, a crossing outside the locked corners, the difference amplifier settled
+with both outputs at 0.17 V and its inputs at 0.33 V. The CMFB pair had its gates at 3/4 VDD, which left the diode
+load of its reference side only 0.14 V of drain voltage, so that side went into triode and the CMFB could no longer
+turn the first-stage loads down. The sense node and the CMFB reference now sit at 0.65 VDD, and a resistor from the
+sense node to VSS keeps the sense gain at one half, so the common-mode loop keeps its phase margin (48 degrees at
+fast_cold). The outputs now sit 15% above VDD/2 at that crossing, which is still outside the project's own window
+of 10%, and the row stays on the pending list.

@@ -173,7 +173,7 @@ def test_staircase_holds_each_code_for_its_step():
     for code in (0, 1, 2, 77, 127):
         assert level(code * hold + hold / 2) == 1.2 * (code & 1)
     top = list(zip(trim.staircase(6, 1.2, hold)[::2], trim.staircase(6, 1.2, hold)[1::2]))
-    assert [time for time, value in top if value == 1.2][0] == pytest.approx(64 * hold + 0.2e-9)
+    assert [time for time, value in top if value == 1.2][0] == pytest.approx(64 * hold + trim.EDGE_NS * 1e-9)
 
 
 def test_window_mean_of_a_known_signal():

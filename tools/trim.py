@@ -5,16 +5,18 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 CODES = 128
 MID_CODE = 64
 BITS = 7
-SETTLE_NS = 70
+SETTLE_NS = 40
 AVERAGE_NS = 10
 HOLD_NS = 40
 SAMPLE_NS = 5
 SETTLED_V = 50e-6
+EDGE_NS = 2
 
 
 def window_mean(times, values, start, end):
@@ -133,12 +135,12 @@ def set_code(spice, code, vdd):
 
 
 def staircase(bit, vdd, hold):
-    """PWL points that hold each code for hold seconds, with 0.2 ns edges."""
+    """PWL points that hold each code for hold seconds, with EDGE_NS edges."""
     points = [0.0, vdd * code_bits(0)[bit]]
     for code in range(1, CODES):
         before, after = vdd * code_bits(code - 1)[bit], vdd * code_bits(code)[bit]
         if before != after:
-            points += [code * hold, before, code * hold + 0.2e-9, after]
+            points += [code * hold, before, code * hold + EDGE_NS * 1e-9, after]
     return points
 
 
@@ -158,7 +160,7 @@ def dc_sweep(spice, flo):
     spice.command(f"alter @vlo[sin] = [ 0 0 {flo} ]")
     hold = HOLD_NS * 1e-9
     spice.command("save v(outp) v(outn)")
-    spice.command(f"tran 0.5n {CODES * hold:.6g} 0 1n")
+    spice.command(f"tran 1n {CODES * hold:.6g} 0 2n")
     times = spice.vector("time")
     difference = [p - n for p, n in zip(spice.vector("v(outp)"), spice.vector("v(outn)"))]
     return staircase_levels(times, difference, CODES, hold)
@@ -179,11 +181,14 @@ def main():
     spice = Ngspice(Path(folder) / "trim.log")
     spice.command(f"source {path}")
     sweep = dc_sweep(spice, flo)
+    spice.log.write(f"cpu {time.process_time():.1f} s after the sweep\n")
     set_code(spice, MID_CODE, vdd)
     raw = lo_on_offset(spice, flo)
+    spice.log.write(f"cpu {time.process_time():.1f} s after the untrimmed offset\n")
     code = chosen_code(raw, sweep)
     set_code(spice, code, vdd)
     trimmed = lo_on_offset(spice, flo)
+    spice.log.write(f"cpu {time.process_time():.1f} s after the trimmed offset\n")
     spice.log.write("sweep, mV at each code\n" + "\n".join(f"{index} {value * 1e3:.4f}" for index, value in enumerate(sweep)) + "\n")
     spice.close()
 

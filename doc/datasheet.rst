@@ -1,0 +1,79 @@
+Datasheet
+=========
+
+sixport_i is the I channel of a dual-band (0.9 and 2.4 GHz) direct-conversion demodulator built on additive
+mixing. The LO is made balanced by a common-source and common-gate balun, phase-trimmed by a buffer whose bias is
+steered between a direct and a lagged pair, and added to the RF by one differential pair, the combiner. The RF
+enters the common node of the pair's degeneration resistors, so it reaches both drains in phase while the LO reaches
+them in antiphase. The drains therefore carry S1 = LO + RF and S2 = -LO + RF. Two matched class-AB detectors rectify
+S1 and S2, and a difference amplifier turns the difference of their currents into a voltage. The product term of
+the two envelopes is proportional to A_RF A_LO cos(phi), which is the I output of a direct-conversion receiver
+without a multiplying mixer. The principle is described in S.-M. Moon and H. L. Lee, "Dual-Band Direct Conversion
+Receiver With Additive Mixing Architecture", IEEE Access, vol. 10, 2022, section II.B.
+
+Every figure on this page is from transistor-level simulation of the schematic in ngspice, with the IHP SG13G2
+models, at the corners below. Nothing is drawn yet, so no figure is from an extracted layout, and none is from the
+model. The run that made each figure is named with its table.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives
+     - VDD
+     - Temperature
+   * - typ
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -20 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -20 C
+
+The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, each output pin is loaded with
+2 pF, and both trim codes are 64 unless a row says otherwise. Offset rows take 20 mismatch samples at every corner.
+
+Electrical characteristics
+--------------------------
+
+SPEC_TABLE
+
+Block figures at typical
+------------------------
+
+BLOCK_TABLE
+
+Trims
+-----
+
+ATRIM steers 128 binary-weighted PMOS units of about 0.15 uA between the two virtual grounds, with one more unit
+always on OUTA, so code 64 is balanced and a higher code raises OUTP - OUTN by about 1.2 mV a code. PTRIM steers the
+tail of each of the seven lobuf slices between a direct pair and a pair driven through a shared RC lag. The phase
+falls steadily with the code, by about 12 degrees over the whole code range at 0.9 GHz and 29 degrees at 2.4 GHz.
+The phase trim is set before the offset trim, because it moves the LO amplitude slightly. The offset code is
+searched for each band, corner and mismatch sample.
+
+Error budget
+------------
+
+The offset is OUTP - OUTN with the LO on and the RF off. Its split into LO self-mixing, detector mismatch and
+difference-amplifier offset has not been simulated yet. The planned split, one sigma at typical, is 4.0 mV from the
+detectors, 3.0 mV from LO self-mixing, 2.0 mV from the difference amplifier and 1.0 mV from the trim DAC at mid
+code. After trim the residue is set by the LSB. The measured totals are in the electrical characteristics.

@@ -1,0 +1,10 @@
+sixport_i reference manual
+==========================
+
+.. toctree::
+   :maxdepth: 2
+
+   datasheet
+   verification
+   design_review
+   failures
