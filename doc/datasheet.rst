@@ -58,7 +58,86 @@ SPEC_TABLE
 Block figures at typical
 ------------------------
 
-BLOCK_TABLE
+The block testbenches were run by ``make blocks`` on 2026-12-20 and recorded in ``runs/blocks.txt``. The balun
+and core figures are at 0.9 GHz. The core testbench drives the combiner from ideal 200 ohm sources, so its LO at the
+gates is not the LO that lobuf delivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 46 22 20
+
+   * - Block
+     - Figure
+     - Typical
+     - Plan
+   * - balun
+     - Return loss at 0.9 GHz
+     - 14.4 dB
+     - at least 10 dB
+   * - balun
+     - LO at the outputs, in phase and inverted, 0.9 GHz
+     - 85.4 and 82.7 mV
+     - about 90 mV
+   * - balun
+     - Smallest common-gate current over the LO cycle, share of its mean
+     - 0.55
+     - above 0.5
+   * - lobuf
+     - LO at the combiner gates, 0.9 GHz, PTRIM 0 and 127
+     - 87.5 and 85.4 mV
+     - 75 to 95 mV
+   * - lobuf
+     - LO at the combiner gates, 2.4 GHz, PTRIM 0 and 127
+     - 76.2 and 66.1 mV
+     - 75 to 95 mV, missed
+   * - lobuf
+     - Phase range at 0.9 GHz, transient and AC
+     - 12.36 and 12.36 deg
+     - at least 6 deg
+   * - lobuf
+     - Largest phase step at 2.4 GHz
+     - 0.255 deg, code 126 to 127
+     - at most 0.5 deg
+   * - core
+     - RF at the combiner node, -30 dBm
+     - 8.3 mV
+     - 10 mV
+   * - core
+     - LO at the combiner gates, 90 mV source through 200 ohm
+     - 81.2 mV
+     - 75 to 95 mV
+   * - core
+     - LO and RF at the detector gates
+     - 191.5 and 19.5 mV
+     - 270 and 30 mV
+   * - core
+     - Smallest current of a combiner side, share of its bias
+     - 0.70
+     - at least 0.2
+   * - core
+     - Beat current of each detector
+     - 5.26 uA
+     - 3.5 uA
+   * - core
+     - Quiescent net current of each detector, LO off
+     - 1.27 uA into the block
+     - near 0
+   * - diffamp
+     - Transimpedance and bandwidth
+     - 3940 ohm and 30.4 MHz
+     - about 4 kohm, 20 to 40 MHz
+   * - diffamp
+     - Ripple for 40 uA of antiphase LO current at 0.9 GHz
+     - 0.37 mV
+     - under 1 mV
+   * - diffamp
+     - Output common mode against VDD/2
+     - +3.2%
+     - within 10%
+   * - diffamp
+     - Supply current
+     - 2.08 mA
+     - 2.0 mA
 
 Trims
 -----

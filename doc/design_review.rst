@@ -88,5 +88,7 @@ is missed) or M (a margin or a measurement is wrong).
    * - D2
      - Slow transistors are never simulated with fast passives, which is the worst headroom case.
      - S
-     - CROSSINGS_FIX
+     - The crossings were run and found the difference amplifier settled with its outputs at 0.17 V at ss, 85 C and
+       fast passives. The CMFB sense and reference now sit at 0.65 VDD (see the failure notes). The outputs still
+       sit 15% above VDD/2 there, which stays on the pending list. The baseband output there is 10.0 mV at 2.4 GHz.
      - ``make crossings``, recorded in ``runs/crossings.txt``.

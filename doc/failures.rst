@@ -20,8 +20,9 @@ Offset sweep by operating points stalled
 
 The first trim bench swept the 128 ATRIM codes with one operating point each. Every operating point needed gmin
 stepping, and one of them had not converged after a minute. The codes are now stepped as one staircase in a single
-LO-off transient, 40 ns a code, so every step starts from the settled one before. The bench fails if a step has
-moved by more than 50 uV in its last 5 ns.
+LO-off transient, so every step starts from the settled one before. The bench fails if a step has moved by more
+than 50 uV in its last 5 ns. Steps of 40 ns with 2 ns edges failed that check at slow_hot, where the MSB step was
+still moving by 88 uV, so each code is now held for 50 ns.
 
 Long PWL lists cut short by alter
 ---------------------------------

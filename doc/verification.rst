@@ -23,7 +23,7 @@ Testbenches
      - baseband_output
    * - trim
      - ``tools/trim.py``, one ngspice process a sample. Every ATRIM code is stepped with the LO off as one staircase
-       of 40 ns steps, the LO-on offset is measured at code 64, the code that cancels it is chosen, and the LO-on
+       of 50 ns steps, the LO-on offset is measured at code 64, the code that cancels it is chosen, and the LO-on
        offset is measured again at that code. An LO-on offset is the mean of OUTP - OUTN over the whole LO periods
        in the 10 ns after 40 ns of settling. A step that moves by more than 50 uV in its last 5 ns fails the run.
      - offset_untrimmed, offset_trimmed, trim_range, trim_step
