@@ -53,7 +53,143 @@ The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, 
 Electrical characteristics
 --------------------------
 
-SPEC_TABLE
+The rows below are from the sign-off run of commit 5ce69fd on 2026-12-20, kept in ``runs/signoff_first_cut.md``.
+Typical is the worse band at the typical corner, and worst is over every corner, band and mismatch sample. The
+compression figure is a lower bound, because the testbench stops at -17 dBm, where the gain had fallen by at most
+0.35 dB. The output common mode is a row of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 14 30 20
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Status
+   * - baseband_output
+     - at least 10 mV
+     - 29.2
+     - 16.5 at slow_hot 2.4 GHz
+     - met
+   * - isolation
+     - at least 30 dB
+     - 63.4
+     - 57.6 at fast_cold 2.4 GHz
+     - met
+   * - compression
+     - at least -22 dBm
+     - -17.0 (lower bound)
+     - -17.0 (lower bound) at typ 0.9 GHz
+     - met
+   * - supply_current
+     - at most 15 mA
+     - 10.5
+     - 10.5 at typ 2.4 GHz
+     - met
+   * - offset_untrimmed
+     - -25 to 25 mV
+     - -27.5
+     - -37.7 at fast_cold 0.9 GHz, 3 sigma
+     - missed, pending
+   * - offset_trimmed
+     - -2 to 2 mV
+     - 1.35
+     - -1.38 at slow_hot 0.9 GHz, 3 sigma
+     - met
+   * - trim_range
+     - at least 30 mV
+     - 68.5
+     - 46.0 at slow_cold 0.9 GHz sample 8
+     - met
+   * - trim_step
+     - at most 3 mV
+     - 1.45
+     - 1.50 at fast_cold 0.9 GHz sample 17
+     - met
+   * - phase_range
+     - at least 6 deg
+     - 12.4
+     - 10.6 at fast_cold
+     - met
+   * - phase_step
+     - at most 0.5 deg
+     - 0.255
+     - 0.294 at slow_hot
+     - met
+   * - function_typical
+     - at least 5 mV
+     - 60.2
+     - 60.2 at typ 2.4 GHz
+     - met
+   * - function
+     - at least 5 mV
+     - 60.2
+     - 33.8 at slow_hot 2.4 GHz
+     - met
+   * - stability_differential
+     - at least 50 deg
+     - 81.9
+     - 74.8 at slow_cold
+     - met
+   * - stability_common_mode
+     - at least 45 deg
+     - 53.9
+     - 48.4 at fast_cold
+     - met
+   * - startup
+     - at most 5 us
+     - 0.992
+     - 1.09 at slow_cold
+     - met
+   * - model_agreement
+     - at most 1 dB
+     - -
+     - -
+     - not built, pending
+   * - logic_bench
+     - at most 0
+     - -
+     - -
+     - not built, pending
+   * - logic_reset
+     - at most 0
+     - -
+     - -
+     - not built, pending
+   * - flow_setup_slack
+     - at least 0 ns
+     - -
+     - -
+     - not built, pending
+   * - flow_hold_slack
+     - at least 0 ns
+     - -
+     - -
+     - not built, pending
+   * - flow_violations
+     - at most 0
+     - -
+     - -
+     - not built, pending
+   * - offset_drift
+     - at most 20 uV/C
+     - -
+     - -
+     - stretch row, not built
+   * - bpsk_model
+     - at most 0
+     - -
+     - -
+     - stretch row, not built
+   * - output_common_mode
+     - -10 to 10 %
+     - 3.25
+     - 7.38 at slow_hot
+     - met
+
+The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 1.14 mV at typical and
+1.79 mV at fast_cold at 0.9 GHz, and under 0.4 mV at 2.4 GHz.
 
 Block figures at typical
 ------------------------
@@ -143,9 +279,11 @@ Trims
 -----
 
 ATRIM steers 128 binary-weighted PMOS units of about 0.15 uA between the two virtual grounds, with one more unit
-always on OUTA, so code 64 is balanced and a higher code raises OUTP - OUTN by about 1.2 mV a code. PTRIM steers the
+always on OUTA, so code 64 is balanced and a higher code raises OUTP - OUTN by about 1.2 mV a code (the trim testbench prints the
+mean step of every sample as lsb_mv). PTRIM steers the
 tail of each of the seven lobuf slices between a direct pair and a pair driven through a shared RC lag. The phase
-falls steadily with the code, by about 12 degrees over the whole code range at 0.9 GHz and 29 degrees at 2.4 GHz.
+falls steadily with the code, by 12.4 degrees over the whole code range at 0.9 GHz and 29.2 degrees at 2.4 GHz at
+typical (``runs/blocks.txt``).
 The phase trim is set before the offset trim, because it moves the LO amplitude slightly. The offset code is
 searched for each band, corner and mismatch sample.
 

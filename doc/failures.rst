@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the channel was built is kept here with its cause and its fix. Block figures are from the
-block testbenches named in each note, at the typical corner unless a corner is named.
+Each failure met while the channel was built is kept here with its cause and its fix. Figures marked as recorded
+are from ``runs/blocks.txt`` (``make blocks``, 2026-12-20) or the sign-off run kept in ``runs/signoff_first_cut.md``.
+The others are from the one-off testbench runs that each note describes, at the typical corner unless a corner is
+named.
 
 Difference amplifier latched at power-up
 ----------------------------------------
@@ -54,16 +56,17 @@ dropped. It is kept in mind for 'timestep too small' failures, which have not be
 Combiner RF gain below plan
 ---------------------------
 
-The combiner gives an RF gain of 2.3 to 2.4 from its common node to the detector gates with the LO present, against
-the planned 3, and the RF at the detector gates is about 19 mV at -30 dBm instead of 30 mV. At 1.2 V there is no
+The combiner gives an RF gain of 2.3 from its common node to the detector gates with the LO present, against the
+planned 3, and the RF at the detector gates is 19.5 mV at -30 dBm instead of 30 mV (recorded, 0.9 GHz). At 1.2 V there is no
 room for a 0.3 V drain swing above the tail, the degeneration drop and the pair's saturation voltage. The detectors
-still give more beat current than planned (5.1 uA at 0.9 GHz and 3.8 uA at 2.4 GHz against 3.5 and 3.0 uA), so the
-baseband output is above plan. The gain is left as it is for the first cut.
+still give more beat current than planned (5.3 uA at 0.9 GHz against 3.5 uA, recorded), so the baseband output is
+above plan at typical. The gain is left as it is for the first cut.
 
 LO level after the buffer at 2.4 GHz
 ------------------------------------
 
-lobuf gives 70 mV per side at 2.4 GHz at code 127 and 64 mV at slow_hot, against a budget of 75 to 95 mV. The
+lobuf gives 66 mV per side at the combiner gates at 2.4 GHz and code 127 (recorded), against a budget of 75 to
+95 mV. The
 single-pole lag alone gives 0.87 of the direct amplitude at 30 degrees, and the input and output poles take about
 as much again between 0.9 and 2.4 GHz. The combiner tolerates it in this cut: its smallest side current stays above
 half its bias. The buffer will get more gain at 2.4 GHz when the corners are closed.

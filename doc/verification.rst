@@ -80,4 +80,67 @@ window of the project's own). The main configuration holds the same common-mode 
 CPU time
 --------
 
-CPU_TABLE
+The times below are from the sign-off run of commit 5ce69fd on 2026-12-20 (``bash .ci/run`` in a fresh clone,
+8 cores, ``-j 8``). Each run is one single-threaded ngspice process, and its time is the wall time of its run
+folder with eight runs sharing the machine, so it is an upper bound of the run's own CPU time. The whole CI run
+took 24.3 minutes and 182 CPU minutes, against the planned 170 to 200. On 2 cores the same work projects to about
+92 minutes of simulation, which is under the 100 minutes allowed and leaves little room. The offset trim was shortened
+for this: its codes are stepped as one staircase instead of 128 operating points, and its LO-on runs settle for
+40 ns instead of 70 ns, which moved the untrimmed offset of the two samples that were compared by 0.02 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 22 22
+
+   * - Testbench
+     - Runs
+     - Mean per run (s)
+     - Total (min)
+   * - beat
+     - 8
+     - 28
+     - 3.7
+   * - trim
+     - 160
+     - 53
+     - 140.4
+   * - phase
+     - 4
+     - 162
+     - 10.8
+   * - isolation
+     - 8
+     - 8
+     - 1.1
+   * - compression
+     - 8
+     - 61
+     - 8.2
+   * - supply
+     - 2
+     - 5
+     - 0.2
+   * - demod
+     - 8
+     - 94
+     - 12.6
+   * - loop
+     - 4
+     - 10
+     - 0.7
+   * - startup
+     - 4
+     - 12
+     - 0.8
+   * - crossings: beat
+     - 10
+     - 26
+     - 4.3
+   * - crossings: loop
+     - 5
+     - 7
+     - 0.6
+   * - all
+     - 221
+     -
+     - 183.2
