@@ -42,8 +42,8 @@ is missed) or M (a margin or a measurement is wrong).
        would rerun 160 samples.
      - S
      - CPU time of every bench measured and recorded. Faults are aimed only at short benches.
-     - The CPU table in the verification chapter: 182 CPU minutes and 24 minutes on 8 cores, about 92 minutes
-       projected on 2.
+     - The CPU table in the verification chapter: 182 to 209 CPU minutes and 24 to 28 minutes on 8 cores, 92 to
+       105 minutes projected on 2, so the trim testbench must be shortened further.
    * - R5
      - The balun's common-gate device carried less bias than its signal current at slow_cold.
      - S
