@@ -5,7 +5,7 @@ XCIN LO x cap_cmim w=80u l=80u $ 9.6 pF, under 20 ohm at 0.9 GHz
 XRSH x VSS VSS rppd w=10u l=2.2u b=0 $ shunt share of the match, and the cg dc path
 
 * common-gate side, in phase
-XMCG LOBP gcg x VSS sg13_lv_nmos w=8u l=0.13u ng=16 $ 1.2 mA, gm near 4.5 mS
+XMCG LOBP gcg x VSS sg13_lv_nmos w=8u l=0.13u ng=16 $ about 1.1 mA, gm near 4.8 mS
 XRLP VDD LOBP VSS rppd w=5u l=3u b=0 $ gain about 0.9
 
 * common-source side, inverted

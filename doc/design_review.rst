@@ -49,7 +49,8 @@ is missed) or M (a margin or a measurement is wrong).
      - S
      - A shunt rppd takes part of the 50 ohm match, so the common-gate device runs near 4.5 mS.
      - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance
-       (0.55 and 0.28 dB at typical). The common-gate device runs near 5 mS, and its signal current is 45% of its
+       (0.55 and 0.28 dB at typical). An operating point of the balun with a 10 uA reference gives 4.8 mS for the
+       common-gate device. Its signal current is 45% of its
        bias at typical, so slow_cold is still to be shown.
    * - R6
      - The detectors' LO-frequency current gave 3 to 6 mV of differential ripple at the output.

@@ -56,7 +56,7 @@ Testbenches
    * - startup
      - The whole channel with VDD ramped from 0 V through 1 ohm, in 1 us and in 100 us. The figure is the time from
        the start of the fast ramp until both outputs and the supply current stay within 2% of their final values. It is printed as failed
-       unless both ramps end with the outputs within 5% of VDD/2 and the channel drawing its operating current.
+       unless both ramps end with the outputs within 0.05 VDD of VDD/2 and the channel drawing more than 3 mA.
      - startup
    * - balun
      - Bias, balun and lobuf at -10 dBm. Return loss, output amplitudes and balance, and the smallest current of
