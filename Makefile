@@ -1,7 +1,11 @@
 CONFIG := signoff/sixport_i.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CORNERS := ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot
 CORES ?= $(shell nproc)
 PYTHON ?= python3
+
+# a long run's output, with a first line naming the target and the day, kept in runs/
+record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
 .PHONY: check test signoff pending typical blocks corners crossings mc clean
 
@@ -25,19 +29,19 @@ typical:
 
 # block benches behind the design-review fixes
 blocks:
-	{ echo "# written by make blocks on $$(date -u +%F)"; signoff sim $(CONFIG) balun core_levels loop phase --corner typ; } | tee runs/blocks.txt
+	$(call record,signoff sim $(CONFIG) balun core_levels loop phase --corner typ)
 
 # every transistor row at every corner, mismatch left out
 corners:
-	{ echo "# written by make corners on $$(date -u +%F)"; signoff sim $(CONFIG) beat isolation compression phase loop startup --samples 0; } | tee runs/corners.txt
+	$(call record,signoff sim $(CONFIG) beat isolation compression phase loop startup --samples 0)
 
 # block benches at slow transistors with fast passives and the reverse, 1.08 V, both temperature ends
 crossings:
-	{ echo "# written by make crossings on $$(date -u +%F)"; signoff sim signoff/crossings.toml core_levels balun loop beat --corner ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot; } | tee runs/crossings.txt
+	$(call record,signoff sim signoff/crossings.toml core_levels balun loop beat --corner $(CROSSING_CORNERS))
 
 # offset trim over 200 mismatch samples at the typical corner
 mc:
-	{ echo "# written by make mc on $$(date -u +%F)"; signoff sim $(CONFIG) trim --corner typ --samples 200; } | tee runs/mc.txt
+	$(call record,signoff sim $(CONFIG) trim --corner typ --samples 200)
 
 clean:
 	rm -rf build
