@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit was written, by reading and hand calculation from the specification and
 the plan alone. A second reading of the plan added the cases D1 and D2. Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
-is missed) or M (a margin or a measurement is wrong).
+is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
+2026-12-20), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-20), and the ripple and
+baseband figures from the sign-off run of commit 5ce69fd kept in ``runs/signoff_first_cut.md``. The 7 mV of D1 is
+from a start-up testbench of the amplifier alone with XM3 and XM4 taken out, and the 4.8 mS of R5 from an operating
+point of the balun with an ideal 10 uA reference, both run once at typical.
 
 .. list-table::
    :header-rows: 1

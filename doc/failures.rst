@@ -22,8 +22,9 @@ Offset sweep by operating points stalled
 
 The first trim bench swept the 128 ATRIM codes with one operating point each. Every operating point needed gmin
 stepping, and one of them had not converged after a minute. The codes are now stepped as one staircase in a single
-LO-off transient, so every step starts from the settled one before. The bench fails if a step has moved by more
-than 50 uV in its last 5 ns. Steps of 40 ns with 2 ns edges failed that check at slow_hot, where the MSB step was
+LO-off transient, so every step starts from the settled one before. A DC sweep of one code source decoded into the seven pins was tried in
+between, and it was worse: its first point fell back to a transient operating point and a sample took about six
+minutes with 20 samples sharing 8 cores. The bench fails if a step has moved by more than 50 uV in its last 5 ns. Steps of 40 ns with 2 ns edges failed that check at slow_hot, where the MSB step was
 still moving by 88 uV, so each code is now held for 50 ns.
 
 Long PWL lists cut short by alter
@@ -39,6 +40,14 @@ Parameters in braces inside a B-source
 The BPSK source was written with ``{1-mode}*(...)``. ngspice evaluated the braced term and dropped the product, so
 the carrier-alignment run saw no RF and chose a random carrier phase. B-source expressions now use the parameter
 names without braces, and a small deck confirmed that ``alterparam`` and ``reset`` change them.
+
+Carrier phase of the BPSK run set with the wrong sign
+----------------------------------------------------
+
+The alignment run measures the output for a carrier at 0 and at 90 degrees, and the BPSK run then sets the carrier
+phase for the largest output. The sine part of that phase was taken with the wrong sign, so the carrier stood 81
+degrees off and the eye read 9.1 mV at typical and 2.4 GHz with an aligned swing of 30 mV. With the sign mended the
+eye is 60.2 mV there (sign-off run of 5ce69fd).
 
 Comparison signs in control expressions
 ---------------------------------------
@@ -89,3 +98,8 @@ turn the first-stage loads down. The sense node and the CMFB reference now sit a
 sense node to VSS keeps the sense gain at one half, so the common-mode loop keeps its phase margin (48 degrees at
 fast_cold). The outputs now sit 15% above VDD/2 at that crossing, which is still outside the project's own window
 of 10%, and the row stays on the pending list.
+
+A first attempt moved the gates of the start-up devices XM3 and XM4 from VDD/2 to VDD/4, so that they could not take
+the tail from the pair. It broke start-up: the startup bench printed settle_us as failed at typ, slow_hot and
+slow_cold, because the latched inputs sit near 0.33 V, above VDD/4, and the devices no longer acted. It was undone
+before the CMFB levels were changed.
