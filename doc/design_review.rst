@@ -46,8 +46,8 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
        would rerun 160 samples.
      - S
      - CPU time of every bench measured and recorded. Faults are aimed only at short benches.
-     - The CPU table in the verification chapter: 182 to 209 CPU minutes and 24 to 28 minutes on 8 cores, 92 to
-       105 minutes projected on 2, so the trim testbench must be shortened further.
+     - The CPU table in the verification chapter: 182 to 265 CPU minutes and 24 to 37 minutes on 8 cores, 92 to
+       135 minutes projected on 2, so the trim testbench must be shortened further.
    * - R5
      - The balun's common-gate device carried less bias than its signal current at slow_cold.
      - S

@@ -84,9 +84,10 @@ The times below are from the sign-off run of commit 5ce69fd on 2026-12-20 (``bas
 8 cores, ``-j 8``). Each run is one single-threaded ngspice process, and its time is the wall time of its run
 folder with eight runs sharing the machine, so it is an upper bound of the run's own CPU time. The whole CI run
 took 24.3 minutes and 182 CPU minutes, against the planned 170 to 200. A later run of the same benches on the same
-machine (commit 3a9e8e4) took 27.6 minutes and 209 CPU minutes, so the CPU time moves by about 15% with the load of the machine. On
-2 cores the work projects to 92 to 105 minutes of simulation, which is at or just over the 100 minutes allowed, and
-the trim testbench, at three quarters of the total, is where it must be shortened next. The offset trim was shortened
+machine (commit 3a9e8e4) took 27.6 minutes and 209 CPU minutes, and a run of commit 04e59d9 took 36.6 minutes and 265 CPU minutes, so the CPU time moves by
+almost half with the state of the machine. On 2 cores the work projects to 92 to 135 minutes of simulation, over the
+100 minutes allowed and, at the top, over the 120 minutes that CI may take. The trim testbench, at three quarters
+of the total, is where it must be shortened next. The offset trim was shortened
 for this: its codes are stepped as one staircase instead of 128 operating points, and its LO-on runs settle for
 40 ns instead of 70 ns, which moved the untrimmed offset of the two samples that were compared by 0.02 mV.
 
