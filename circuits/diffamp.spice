@@ -3,8 +3,9 @@
 * bias
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 10 uA diode, keeps the pin above 0.3 V at fast_cold
 XRR1 VDD cref VSS rppd w=0.5u l=67u $ 35 k, cref at 0.65 vdd like the sense node
-XRR2 cref sref VSS rppd w=0.5u l=29u $ 15 k, sref at vdd/2
-XRR3 sref VSS VSS rppd w=0.5u l=96u $ 50 k, 12 uA in the ladder
+XRR2 cref VSS VSS rppd w=0.5u l=125u $ 65 k, 12 uA in the ladder
+XCR1 VDD cref cap_cmim w=10.3u l=10.3u $ 0.16 pF, without it the cm margin at fast_cold falls to 46 deg
+XCR2 cref VSS cap_cmim w=7.6u l=7.6u $ 85 fF, same ratio as the ladder
 
 * input level shift
 * The inputs are lifted 120 mV above the output level by a current through r_f, because
@@ -22,11 +23,15 @@ XM8 d1a cmg VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 $ 150 uA, 3x the cmfb diode, 
 XM9 d1b cmg VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 $ 150 uA, 3x the cmfb diode, no fixed share
 
 * common-mode start-up
-* These take the tail current whenever the inputs sit below sref, so the first stage keeps
-* pulling its outputs down with the pair cut off. The loads have no share outside the cmfb,
-* which then turns them off, and the amplifier cannot latch at a low output level.
-XM3 d1a sref tail VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ a few uA once the inputs sit 120 mV above sref
-XM4 d1b sref tail VSS sg13_lv_nmos w=10u l=0.5u ng=2 $ a few uA once the inputs sit 120 mV above sref
+* XM3 and XM4 take the tail whenever the inputs sit below the start level, and the cmfb then
+* turns the loads off. The level is a copy of the bias diode plus about 0.1 V, so it conducts
+* from a low supply on and still sits 0.13 V under the inputs at ss, -20 C and 1.08 V. A gate
+* at vdd/2 left a second dc state, with the outputs near 0.1 V, up to a supply of 0.85 V.
+XRU1 VDD start VSS rppd w=0.5u l=115u $ 60 k, 9 uA at 1.08 V
+XMU start start start_source VSS sg13_lv_nmos w=4u l=2u ng=1 $ copy of XMB0, so the level tracks the threshold
+XRU2 start_source VSS VSS rppd w=0.5u l=19u $ 10 k, about 0.1 V above the diode
+XM3 d1a start tail VSS sg13_lv_nmos w=40u l=0.5u ng=8 $ as wide as the pair, so they carry the whole tail at start-up
+XM4 d1b start tail VSS sg13_lv_nmos w=40u l=0.5u ng=8 $ as wide as the pair, so they carry the whole tail at start-up
 
 * output stage
 XM15 OUTP d1b VDD VDD sg13_lv_pmos w=96u l=0.2u ng=16 $ 750 uA, wide for a low vsg so the pair keeps drain headroom
