@@ -119,61 +119,117 @@ def test_top_cell_is_taken_alone(tmp_path):
         trim.top_cell(netlist)
 
 
-def settling_staircase(levels, hold, tau, points_per_hold=400):
-    times, values, previous = [], [], 0.0
-    for index, level in enumerate(levels):
+def settling_staircase(levels, holds, tau, points_per_hold=400):
+    times, values, previous, start = [], [], 0.0, 0.0
+    for level, hold in zip(levels, holds):
         for point in range(points_per_hold):
             local = point * hold / points_per_hold
-            times.append(index * hold + local)
+            times.append(start + local)
             values.append(level + (previous - level) * math.exp(-local / tau))
-        previous = level
-    times.append(len(levels) * hold)
-    values.append(levels[-1] + (levels[-2] - levels[-1]) * math.exp(-hold / tau))
+        previous, start = level, start + hold
+    times.append(start)
+    values.append(levels[-1] + (levels[-2] - levels[-1]) * math.exp(-holds[-1] / tau))
     return times, values
 
 
 def test_staircase_levels_read_each_settled_step():
     levels = [0.0012 * index for index in range(8)]
-    times, values = settling_staircase(levels, 40e-9, 4e-9)
-    found = trim.staircase_levels(times, values, 8, 40e-9)
+    holds = [40e-9] * 8
+    times, values = settling_staircase(levels, holds, 4e-9)
+    found = trim.staircase_levels(times, values, holds)
     assert found == pytest.approx(levels, abs=2e-6)
 
 
 def test_staircase_levels_keep_the_order_of_unequal_steps():
     levels = [0.003, -0.002, 0.001, 0.0]
-    times, values = settling_staircase(levels, 40e-9, 3e-9)
-    assert trim.staircase_levels(times, values, 4, 40e-9) == pytest.approx(levels, abs=2e-6)
+    holds = [40e-9] * 4
+    times, values = settling_staircase(levels, holds, 3e-9)
+    assert trim.staircase_levels(times, values, holds) == pytest.approx(levels, abs=2e-6)
+
+
+def test_staircase_levels_follow_unequal_holds():
+    levels = [0.0, 0.0012, 0.0024, -0.0012]
+    holds = [12e-9, 36e-9, 48e-9, 38e-9]
+    times, values = settling_staircase(levels, holds, 3e-9)
+    assert trim.staircase_levels(times, values, holds) == pytest.approx(levels, abs=2e-6)
+    swapped = trim.staircase_levels(times, values, [36e-9, 12e-9, 48e-9, 38e-9])
+    assert swapped[0] == pytest.approx(0.0012, abs=2e-6)
 
 
 def test_staircase_levels_refuse_an_unsettled_step():
-    times, values = settling_staircase([0.0, 0.05, 0.1], 40e-9, 20e-9)
+    holds = [40e-9] * 3
+    times, values = settling_staircase([0.0, 0.05, 0.1], holds, 20e-9)
     with pytest.raises(ValueError):
-        trim.staircase_levels(times, values, 3, 40e-9)
+        trim.staircase_levels(times, values, holds)
 
 
 def test_staircase_levels_refuse_a_short_run():
-    times, values = settling_staircase([0.0, 0.001], 40e-9, 3e-9)
+    times, values = settling_staircase([0.0, 0.001], [40e-9] * 2, 3e-9)
     with pytest.raises(ValueError):
-        trim.staircase_levels(times, values, 3, 40e-9)
+        trim.staircase_levels(times, values, [40e-9] * 3)
+
+
+@pytest.mark.parametrize("holds", [[], [40e-9, 5e-9], [40e-9, math.nan], [40e-9, "40n"]])
+def test_staircase_levels_refuse_garbled_holds(holds):
+    times, values = settling_staircase([0.0, 0.001], [40e-9] * 2, 3e-9)
+    with pytest.raises(ValueError):
+        trim.staircase_levels(times, values, holds)
+
+
+def test_holds_grow_with_the_bits_that_switch():
+    holds = trim.hold_times()
+    assert len(holds) == trim.CODES
+    assert holds[0] == pytest.approx(trim.FIRST_HOLD_NS * 1e-9)
+    assert holds[1] == pytest.approx(trim.HOLD_NS * 1e-9)
+    assert holds[2] == pytest.approx((trim.HOLD_NS + trim.HOLD_PER_BIT_NS) * 1e-9)
+    assert holds[64] == pytest.approx((trim.HOLD_NS + 6 * trim.HOLD_PER_BIT_NS) * 1e-9)
+    assert holds[65] == holds[1]
+    assert max(holds) == holds[64]
 
 
 def test_staircase_holds_each_code_for_its_step():
-    hold = 40e-9
-    points = trim.staircase(0, 1.2, hold)
+    holds = trim.hold_times()
+    starts = [sum(holds[:code]) for code in range(trim.CODES)]
+    points = trim.staircase(0, 1.2, holds)
     pairs = list(zip(points[::2], points[1::2]))
     assert pairs[0] == (0.0, 0.0)
     assert all(later[0] > earlier[0] for earlier, later in zip(pairs, pairs[1:]))
 
-    def level(time):
+    def level(pairs, time):
         for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
             if t0 <= time <= t1:
                 return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
         return pairs[-1][1]
 
-    for code in (0, 1, 2, 77, 127):
-        assert level(code * hold + hold / 2) == 1.2 * (code & 1)
-    top = list(zip(trim.staircase(6, 1.2, hold)[::2], trim.staircase(6, 1.2, hold)[1::2]))
-    assert [time for time, value in top if value == 1.2][0] == pytest.approx(64 * hold + trim.EDGE_NS * 1e-9)
+    for code in (0, 1, 2, 63, 64, 77, 127):
+        assert level(pairs, starts[code] + holds[code] / 2) == 1.2 * (code & 1)
+    top = list(zip(trim.staircase(6, 1.2, holds)[::2], trim.staircase(6, 1.2, holds)[1::2]))
+    assert [time for time, value in top if value == 1.2][0] == pytest.approx(starts[64] + trim.EDGE_NS * 1e-9)
+    assert level(top, starts[63] + holds[63] / 2) == 0.0
+    with pytest.raises(ValueError):
+        trim.staircase(0, 1.2, holds[:-1])
+
+
+class FakeSpice:
+    def __init__(self, answers):
+        self.answers, self.lines, self.commands = list(answers), [], []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            self.lines += self.answers.pop(0)
+
+
+def test_transient_repeats_a_fallback_with_gmin_stepping():
+    spice = FakeSpice([["Note: Starting source stepping", "Note: Transient op started"], ["Note: Starting dynamic gmin stepping"]])
+    trim.transient(spice, "tran 1n 10n")
+    assert spice.commands == ["option gminsteps=0", "tran 1n 10n", "option gminsteps=1", "tran 1n 10n"]
+
+
+def test_transient_runs_once_without_a_fallback():
+    spice = FakeSpice([["Note: Starting source stepping", "Note: Source stepping completed"]])
+    trim.transient(spice, "tran 1n 10n")
+    assert spice.commands == ["option gminsteps=0", "tran 1n 10n"]
 
 
 def test_window_mean_of_a_known_signal():
@@ -186,9 +242,20 @@ def test_window_mean_of_a_known_signal():
 
 
 def test_pwl_text_keeps_every_point_across_lines():
-    points = trim.staircase(0, 1.2, 40e-9)
+    points = trim.staircase(0, 1.2, trim.hold_times())
     text = trim.pwl_text(points)
     assert text.startswith("pwl(") and text.endswith(")")
     words = text[4:-1].replace("\n+", " ").split()
     assert [float(word) for word in words] == pytest.approx(points, rel=1e-5, abs=1e-15)
     assert max(len(line) for line in text.split("\n")) < 200
+
+
+def test_trimmed_offsets_run_again_only_when_the_code_moves(monkeypatch):
+    runs = []
+    monkeypatch.setattr(trim, "set_code", lambda spice, code, vdd: runs.append(code))
+    monkeypatch.setattr(trim, "lo_on_offset", lambda spice, flo: 0.004 if runs[-1] == trim.MID_CODE else -0.0002)
+    assert trim.trimmed_offsets(None, 2.4e9, 1.2, lambda raw: trim.MID_CODE - 3) == (0.004, trim.MID_CODE - 3, -0.0002)
+    assert runs == [trim.MID_CODE, trim.MID_CODE - 3]
+    runs.clear()
+    assert trim.trimmed_offsets(None, 2.4e9, 1.2, lambda raw: trim.MID_CODE) == (0.004, trim.MID_CODE, 0.004)
+    assert runs == [trim.MID_CODE]

@@ -13,10 +13,14 @@ MID_CODE = 64
 BITS = 7
 SETTLE_NS = 40
 AVERAGE_NS = 10
-HOLD_NS = 50
+FIRST_HOLD_NS = 10
+HOLD_NS = 40
+HOLD_PER_BIT_NS = 2
 SAMPLE_NS = 5
 SETTLED_V = 50e-6
 EDGE_NS = 2
+SWEEP_STEP_NS = 5
+FALLBACK = "transient op started"
 
 
 def window_mean(times, values, start, end):
@@ -45,11 +49,22 @@ def cycle_mean(times, values, period, end):
     return window_mean(times, values, end - count * period, end)
 
 
-def staircase_levels(times, values, codes, hold):
-    """The settled level of each step of a staircase, one step of length hold for each code in turn."""
-    levels = []
-    for index in range(codes):
-        end = (index + 1) * hold
+def hold_times():
+    """How long each code of the staircase is held, longer where a carry switches more bits at once."""
+    holds = [FIRST_HOLD_NS * 1e-9]
+    for code in range(1, CODES):
+        switched = bin(code ^ (code - 1)).count("1")
+        holds.append((HOLD_NS + HOLD_PER_BIT_NS * (switched - 1)) * 1e-9)
+    return holds
+
+
+def staircase_levels(times, values, holds):
+    """The settled level of each step of a staircase whose steps last holds[0], holds[1] and so on."""
+    if not holds or not all(isinstance(hold, float) and hold >= 2 * SAMPLE_NS * 1e-9 for hold in holds):
+        raise ValueError(f"every hold must be at least {2 * SAMPLE_NS} ns")
+    levels, end = [], 0.0
+    for index, hold in enumerate(holds):
+        end += hold
         level = window_mean(times, values, end - SAMPLE_NS * 1e-9, end)
         earlier = window_mean(times, values, end - 2 * SAMPLE_NS * 1e-9, end - SAMPLE_NS * 1e-9)
         if abs(level - earlier) > SETTLED_V:
@@ -105,8 +120,8 @@ def pwl_text(points, per_line=8):
 
 def deck(header, netlist, top, vdd, flo):
     """The channel with each ATRIM pin fed by a code source in series with a staircase source, LO off."""
-    hold = HOLD_NS * 1e-9
-    trims = "\n".join(f"vs{bit} sa{bit} ma{bit} {pwl_text(staircase(bit, vdd, hold))}\n"
+    holds = hold_times()
+    trims = "\n".join(f"vs{bit} sa{bit} ma{bit} {pwl_text(staircase(bit, vdd, holds))}\n"
                       f"vc{bit} ma{bit} 0 dc 0\nra{bit} sa{bit} a{bit} 1k" for bit in range(BITS))
     phase = "\n".join(f"vp{bit} sp{bit} 0 dc {vdd * bit_value}\nrp{bit} sp{bit} p{bit} 1k"
                       for bit, bit_value in enumerate(code_bits(MID_CODE)))
@@ -134,14 +149,33 @@ def set_code(spice, code, vdd):
         spice.command(f"alter vc{bit} dc = {vdd * value}")
 
 
-def staircase(bit, vdd, hold):
-    """PWL points that hold each code for hold seconds, with EDGE_NS edges."""
-    points = [0.0, vdd * code_bits(0)[bit]]
+def staircase(bit, vdd, holds):
+    """PWL points that hold code k for holds[k] seconds, with EDGE_NS edges."""
+    if len(holds) != CODES:
+        raise ValueError(f"the staircase needs {CODES} holds")
+    points, start = [0.0, vdd * code_bits(0)[bit]], 0.0
     for code in range(1, CODES):
+        start += holds[code - 1]
         before, after = vdd * code_bits(code - 1)[bit], vdd * code_bits(code)[bit]
         if before != after:
-            points += [code * hold, before, code * hold + EDGE_NS * 1e-9, after]
+            points += [start, before, start + EDGE_NS * 1e-9, after]
     return points
+
+
+def transient(spice, text):
+    """A transient whose operating point is found without gmin stepping, which fails on this channel and costs
+    about 6 s. Should ngspice fall back to a transient operating point, the run is repeated with gmin stepping."""
+    start = len(spice.lines)
+    spice.command("option gminsteps=0")
+    spice.command(text)
+    if any(FALLBACK in line.lower() for line in spice.lines[start:]):
+        spice.command("option gminsteps=1")
+        spice.command(text)
+
+
+def output(spice):
+    times = spice.vector("time")
+    return times, [p - n for p, n in zip(spice.vector("v(outp)"), spice.vector("v(outn)"))]
 
 
 def lo_on_offset(spice, flo):
@@ -149,21 +183,29 @@ def lo_on_offset(spice, flo):
     step = 1 / (20 * flo)
     end = SETTLE_NS * 1e-9 + AVERAGE_NS * 1e-9
     spice.command("save v(outp) v(outn)")
-    spice.command(f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
-    times = spice.vector("time")
-    difference = [p - n for p, n in zip(spice.vector("v(outp)"), spice.vector("v(outn)"))]
-    return cycle_mean(times, difference, 1 / flo, end)
+    transient(spice, f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
+    return cycle_mean(*output(spice), 1 / flo, end)
+
+
+def trimmed_offsets(spice, flo, vdd, choose):
+    """The LO-on offset at mid code, and again at the code that choose picks for it. Each run starts from its
+    own operating point, because a code changed with the LO on keeps settling for longer than the first run."""
+    set_code(spice, MID_CODE, vdd)
+    raw = lo_on_offset(spice, flo)
+    code = choose(raw)
+    if code == MID_CODE:
+        return raw, code, raw
+    set_code(spice, code, vdd)
+    return raw, code, lo_on_offset(spice, flo)
 
 
 def dc_sweep(spice, flo):
     """Every code with the LO off, as one staircase, so that each step starts from the settled one before."""
     spice.command(f"alter @vlo[sin] = [ 0 0 {flo} ]")
-    hold = HOLD_NS * 1e-9
+    holds = hold_times()
     spice.command("save v(outp) v(outn)")
-    spice.command(f"tran 1n {CODES * hold:.6g} 0 2n")
-    times = spice.vector("time")
-    difference = [p - n for p, n in zip(spice.vector("v(outp)"), spice.vector("v(outn)"))]
-    return staircase_levels(times, difference, CODES, hold)
+    transient(spice, f"tran {SWEEP_STEP_NS / 2}n {sum(holds):.6g} 0 {SWEEP_STEP_NS}n")
+    return staircase_levels(*output(spice), holds)
 
 
 def main():
@@ -182,13 +224,8 @@ def main():
     spice.command(f"source {path}")
     sweep = dc_sweep(spice, flo)
     spice.log.write(f"cpu {time.process_time():.1f} s after the sweep\n")
-    set_code(spice, MID_CODE, vdd)
-    raw = lo_on_offset(spice, flo)
-    spice.log.write(f"cpu {time.process_time():.1f} s after the untrimmed offset\n")
-    code = chosen_code(raw, sweep)
-    set_code(spice, code, vdd)
-    trimmed = lo_on_offset(spice, flo)
-    spice.log.write(f"cpu {time.process_time():.1f} s after the trimmed offset\n")
+    raw, code, trimmed = trimmed_offsets(spice, flo, vdd, lambda offset: chosen_code(offset, sweep))
+    spice.log.write(f"cpu {time.process_time():.1f} s after the untrimmed and trimmed offsets\n")
     spice.log.write("sweep, mV at each code\n" + "\n".join(f"{index} {value * 1e3:.4f}" for index, value in enumerate(sweep)) + "\n")
     spice.close()
 
