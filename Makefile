@@ -3,14 +3,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot
 CORES ?= $(shell nproc)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check test signoff pending typical blocks corners crossings mc clean
+.PHONY: check layout plots test signoff pending typical blocks corners crossings mc offset-split clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
-check: pending test signoff
+check: layout pending test signoff
+
+# the drawn core, from the kit's pcells with the netlists' sizes
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.spice circuits/combiner.spice circuits/detector.spice
+	$(PYTHON_EXE) layout/core.py
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
 
 test:
 	cd tools && $(PYTHON) -m pytest -q
@@ -29,7 +39,7 @@ typical:
 
 # block benches behind the design-review fixes
 blocks:
-	$(call record,signoff sim $(CONFIG) balun core_levels loop phase --corner typ)
+	$(call record,signoff sim $(CONFIG) balun loop phase --corner typ && signoff sim $(CONFIG) core_levels --corner typ --schematic)
 
 # every transistor row at every corner, mismatch left out
 corners:
@@ -42,6 +52,10 @@ crossings:
 # offset trim over 200 mismatch samples at the typical corner
 mc:
 	$(call record,signoff sim $(CONFIG) trim --corner typ --samples 200)
+
+# LO-on offset split into the parts of each group of blocks, before and after trim
+offset-split:
+	$(call record,signoff sim $(CONFIG) offset_split --corner typ,fast_cold --samples 20 --at flo=0.9e9 -j $(CORES))
 
 clean:
 	rm -rf build
