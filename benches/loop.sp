@@ -88,7 +88,12 @@ let tdm_ph = 180/pi*cph(tdm)
 meas ac fu_dm when tdm_db=0 fall=1
 meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
 meas ac tdm_dc find tdm_db at=1k
-let pm_dm_deg = 180 + ph_dm
+* a phase that leads at the crossing is a lag of more than 180 degrees, so it is wrapped below zero
+let phd = ph_dm
+if phd > 0
+  let phd = phd - 360
+end
+let pm_dm_deg = 180 + phd
 let fu_dm_mhz = fu_dm/1e6
 echo pm_dm_deg = $&pm_dm_deg
 echo fu_dm_mhz = $&fu_dm_mhz
@@ -128,7 +133,11 @@ meas ac bw when zt_db=zt_3db fall=1
 meas ac ripple_mv find ripple at=0.9g
 meas ac ripple24_mv find ripple at=2.4g
 
-let pm_cm_deg = 180 + ph_cm
+let phc = ph_cm
+if phc > 0
+  let phc = phc - 360
+end
+let pm_cm_deg = 180 + phc
 let fu_cm_mhz = fu_cm/1e6
 let bw_mhz = bw/1e6
 let rf_ohm = real(rf)

@@ -46,9 +46,11 @@ XCC1 zb OUTP cap_cmim w=20u l=20u $ 0.6 pF
 XCC2 za OUTN cap_cmim w=20u l=20u $ 0.6 pF
 
 * cmfb amplifier
-XM14 ctail IBIAS VSS VSS sg13_lv_nmos w=40.8u l=2u ng=10 $ 100 uA, 2% wide to center the output level
-XM10 cmg CMIN ctail VSS sg13_lv_nmos w=8u l=1u ng=2 $ moderate inversion, sets the cm loop near 40 MHz
-XM11 cmr cref ctail VSS sg13_lv_nmos w=8u l=1u ng=2 $ moderate inversion, sets the cm loop near 40 MHz
+* At ss, 85 C and 1.08 V the bias current is near 13 uA and the diode XM12 leaves about 0.36 V for XM10 and
+* XM14, so XM14 loses part of its ratio there. XM10 and XM11 are wide to lower their gate voltage.
+XM14 ctail IBIAS VSS VSS sg13_lv_nmos w=42u l=2u ng=10 $ 105 uA, 5% over the ratio centers the output level hot and cold
+XM10 cmg CMIN ctail VSS sg13_lv_nmos w=12u l=1u ng=3 $ 1.5x for a low vgs, wider costs cm margin at fast_cold
+XM11 cmr cref ctail VSS sg13_lv_nmos w=12u l=1u ng=3 $ 1.5x for a low vgs, wider costs cm margin at fast_cold
 XM12 cmg cmg VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 50 uA diode, small mirror ratio keeps its pole far above the cm crossover
 XM13 cmr cmr VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 50 uA dummy diode for balance
 
@@ -81,7 +83,7 @@ XCF2 SUMB OUTN cap_cmim w=31.6u l=31.6u $ 1.5 pF, 27 MHz pole with r_f
 * lo filter ahead of the virtual grounds
 XCV1 INA VSS cap_cmim w=51.6u l=51.6u $ 4 pF at the pin
 XCV2 INB VSS cap_cmim w=51.6u l=51.6u $ 4 pF at the pin
-XCV3 INA INB cap_cmim w=25.8u l=25.8u $ 1 pF across, worth 2 pF a side for the antiphase lo current
+XCV3 INA INB cap_cmim w=51.6u l=51.6u $ 4 pF across, worth 8 pF a side for the antiphase lo current
 XRV1 INA SUMA VSS rppd w=4u l=2.8u $ 200 ohm, corner near 130 MHz with the pin capacitance
 XRV2 INB SUMB VSS rppd w=4u l=2.8u $ 200 ohm, corner near 130 MHz with the pin capacitance
 XCV4 SUMA VSS cap_cmim w=36.5u l=36.5u $ 2 pF at the virtual ground
