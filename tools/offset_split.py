@@ -137,9 +137,11 @@ def measure(group):
     return result
 
 
-def main():
+def main(band):
+    # the bench has no row with a band, so the band comes on the command line, and the copies inherit it
+    os.environ["SIGNOFF_FLO"] = str(float(band))
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FLO"):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
             os.environ[name]
     except KeyError as error:
         sys.exit(f"offset_split: the sign-off setting {error} is missing")
@@ -172,7 +174,9 @@ def main():
 
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parent))
-    if len(sys.argv) > 1:
+    if len(sys.argv) == 3 and sys.argv[1] == "--flo":
+        main(sys.argv[2])
+    elif len(sys.argv) == 2:
         print(json.dumps(measure(sys.argv[1])))
     else:
-        main()
+        sys.exit("usage: offset_split.py --flo FREQUENCY, or offset_split.py GROUP for one copy")

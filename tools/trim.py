@@ -13,7 +13,7 @@ MID_CODE = 64
 BITS = 7
 SETTLE_NS = 40
 AVERAGE_NS = 10
-FIRST_HOLD_NS = 10
+FIRST_HOLD_NS = 40
 HOLD_NS = 40
 HOLD_PER_BIT_NS = 2
 SAMPLE_NS = 5
@@ -50,7 +50,8 @@ def cycle_mean(times, values, period, end):
 
 
 def hold_times():
-    """How long each code of the staircase is held, longer where a carry switches more bits at once."""
+    """How long each code of the staircase is held, longer where a carry switches more bits at once. Code 0 is held
+    as long as a one-bit step, because at ff, 85 C and 1.08 V the operating point still moved 0.12 mV in 10 ns."""
     holds = [FIRST_HOLD_NS * 1e-9]
     for code in range(1, CODES):
         switched = bin(code ^ (code - 1)).count("1")
