@@ -1,6 +1,9 @@
 CONFIG := signoff/sixport_i.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSING_CORNERS := ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot
+CROSSING_CORNERS := ss_fastpass_cold,ss_fastpass_hot,ff_lowv_hot,ff_slowpass_cold,ff_slowpass_hot
+SPLIT_CORNERS := typ,fast_cold
+LOCKED_CORNERS := typ,slow_hot,slow_cold,fast_cold
+BANDS := 0.9e9,2.4e9
 CORES ?= $(shell nproc)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -37,25 +40,26 @@ pending:
 typical:
 	signoff sim $(CONFIG) beat supply demod --corner typ
 
-# block benches behind the design-review fixes
+# block benches behind the design-review fixes, at the four corners; core_levels probes schematic device names
 blocks:
-	$(call record,signoff sim $(CONFIG) balun loop phase --corner typ && signoff sim $(CONFIG) core_levels --corner typ --schematic)
+	$(call record,signoff sim $(CONFIG) balun --corner $(LOCKED_CORNERS) -j $(CORES) && signoff sim $(CONFIG) core_levels --corner $(LOCKED_CORNERS) --at flo=$(BANDS) --schematic -j $(CORES))
 
 # every transistor row at every corner, mismatch left out
 corners:
 	$(call record,signoff sim $(CONFIG) beat isolation compression phase loop startup --samples 0)
 
-# block benches at slow transistors with fast passives and the reverse, 1.08 V, both temperature ends
+# each block's shortest testbench at the crossings of transistors, passives, supply and temperature
 crossings:
-	$(call record,signoff sim signoff/crossings.toml core_levels balun loop beat --corner $(CROSSING_CORNERS))
+	$(call record,signoff sim signoff/crossings.toml loop phase startup --corner $(CROSSING_CORNERS) -j $(CORES) && signoff sim signoff/crossings.toml balun beat trim --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --samples 0 -j $(CORES) && signoff sim signoff/crossings.toml core_levels --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --schematic -j $(CORES))
 
 # offset trim over 200 mismatch samples at the typical corner
 mc:
 	$(call record,signoff sim $(CONFIG) trim --corner typ --samples 200)
 
-# LO-on offset split into the parts of each group of blocks, before and after trim
+# LO-on offset split into the parts of each group of blocks, before and after trim; on the schematic, because the
+# groups are its subcircuits and the extracted core is one flat cell
 offset-split:
-	$(call record,signoff sim $(CONFIG) offset_split --corner typ,fast_cold --samples 20 --at flo=0.9e9 -j $(CORES))
+	$(call record,signoff sim $(CONFIG) offset_split --corner $(SPLIT_CORNERS) --samples 20 --schematic -j $(CORES))
 
 clean:
 	rm -rf build
