@@ -290,7 +290,59 @@ searched for each band, corner and mismatch sample.
 Error budget
 ------------
 
-The offset is OUTP - OUTN with the LO on and the RF off. Its split into LO self-mixing, detector mismatch and
-difference-amplifier offset has not been simulated yet. The planned split, one sigma at typical, is 4.0 mV from the
-detectors, 3.0 mV from LO self-mixing, 2.0 mV from the difference amplifier and 1.0 mV from the trim DAC at mid
-code. After trim the residue is set by the LSB. The measured totals are in the electrical characteristics.
+The offset is OUTP - OUTN with the LO on and the RF off, at code 64 before trim. ``make offset-split`` splits it for
+the 20 mismatch samples of the sign-off seeds at typ and fast_cold, 0.9 GHz, and records the run in
+``runs/offset-split.txt`` (2026-12-21). For each sample, copies of the netlist keep the mismatch of one group of
+blocks and switch it off elsewhere (the kit's per-device ``mm_ok``), and each part is that copy's offset less the
+offset with no mismatch at all. LO self-mixing is the part of balun, lobuf and combiner, whose LO-off part is zero,
+so it is the LO leaking to the RF node and the LO imbalance between S1 and S2. The detector part holds both
+detectors and their bias replica. The split runs on the schematic, because its groups are the schematic's
+subcircuits, while the offset rows themselves are judged with the core extracted. The parts add in variance to
+within about 15% of the total, because the groups interact under the LO.
+
+.. list-table:: One sigma over 20 samples, mV
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Part
+     - typ, before trim
+     - typ, LO off
+     - fast_cold, before trim
+     - fast_cold, LO off
+   * - Detector mismatch (M5, M6, replica)
+     - 3.37
+     - 2.02
+     - 4.50
+     - 2.60
+   * - LO self-mixing (balun, lobuf, combiner)
+     - 2.07
+     - 0.00
+     - 2.85
+     - 0.00
+   * - Difference amplifier
+     - 1.23
+     - 1.23
+     - 1.24
+     - 1.20
+   * - atrim at mid code
+     - 0.06
+     - 0.06
+     - 0.06
+     - 0.06
+   * - bias
+     - 0.07
+     - 0.01
+     - 0.06
+     - 0.00
+   * - Total, measured
+     - 4.47
+     - 1.98
+     - 6.37
+     - 2.44
+
+After trim the total is measured again at the code that the trim testbench chooses. Its sigma is 0.37 mV at typ and
+0.38 mV at fast_cold, close to the quantisation of an LSB near 1.2 mV (0.35 mV). The parts after trim are not
+measured one by one. The split divides the trimmed total among them in the ratio of their parts before trim, which
+is a bookkeeping of the residue, not a measurement. The detector and the LO path set the offset before trim at every
+corner, and both scale with the detectors' K and the LO at their gates, so the offset is largest at fast_cold and
+0.9 GHz.

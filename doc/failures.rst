@@ -11,11 +11,30 @@ Difference amplifier latched at power-up
 
 With the supply ramped from 0 V and both outputs starting at 0 V, the outputs of a version without start-up devices
 stayed at 7 mV (typ) and 12 mV (slow_cold). R_F held the inputs near the outputs, the NMOS input pair stayed off, the
-first-stage outputs stayed at VDD and the PMOS second stage never turned on. Two NMOS devices now share the input
-tail with their gates at VDD/2 (XM3 and XM4 in ``diffamp_ota``). While the inputs sit below VDD/2 they carry the
-tail current into the first-stage outputs, and the CMFB, which drives the whole PMOS load, turns the loads off, so
-the first stage pulls down and the outputs rise. The startup bench ramps the whole channel in 1 us and in 100 us and
-fails unless both outputs and the supply current reach their operating values.
+first-stage outputs stayed at VDD and the PMOS second stage never turned on. Two NMOS devices (XM3 and XM4 in
+``diffamp_ota``) now share the input tail. While the inputs sit below their gate level they carry the tail current
+into the first-stage outputs, and the CMFB, which drives the whole PMOS load, turns the loads off, so the first
+stage pulls down and the outputs rise. The startup bench ramps the whole channel in 1 us and in 100 us and fails
+unless both outputs and the supply current reach their operating values.
+
+Second DC state of the difference amplifier
+-------------------------------------------
+
+The gates of XM3 and XM4 first sat at VDD/2. Every whole-channel testbench then needed gmin or source stepping for
+its operating point, and at slow_cold both failed and ngspice fell back to a transient operating point. A DC sweep
+of VDD on the whole channel showed why: from about 0.3 V up to between 0.70 V (fast_cold) and 0.86 V (slow_cold) of
+supply the amplifier held a second state with its outputs near 0.1 V, and the sweeps up and down differed by up to
+0.47 V. VDD/2 is below the NMOS threshold there, the tail had collapsed and the CMFB held the loads at the small
+current that XM3 could pull. Newton's continuation from zero followed that branch and lost it at its fold. The
+start-up gates now sit on a copy of the bias diode plus about 0.1 V (XMU, XRU1 and XRU2), which conducts from a low
+supply on and still sits 0.13 V under the inputs at ss, -20 C and 1.08 V, and XM3 and XM4 are as wide as the input
+pair. The sweeps up and down now agree within 0.2 mV at every corner, and no testbench falls back to a transient
+operating point. Removing the VDD/2 tap also removed the gate capacitance that had held the CMFB reference at AC,
+and the common-mode margin at fast_cold fell to 46 degrees, so the reference now has its own capacitors (XCR1 and
+XCR2). The operating points of the beat bench at typ, slow_hot and fast_cold still need gmin or source stepping,
+which completes. A test gate held at a fixed level removed the fold at every corner, so that is numerical, not a
+third state. These figures are from DC sweeps and signoff sim runs of the loop, startup and beat benches at the
+four corners.
 
 Offset sweep by operating points stalled
 ----------------------------------------
@@ -103,3 +122,92 @@ A first attempt moved the gates of the start-up devices XM3 and XM4 from VDD/2 t
 the tail from the pair. It broke start-up: the startup bench printed settle_us as failed at typ, slow_hot and
 slow_cold, because the latched inputs sit near 0.33 V, above VDD/4, and the devices no longer acted. It was undone
 before the CMFB levels were changed.
+
+Degenerated detector tried and dropped
+--------------------------------------
+
+To make the conversion gain a ratio of resistors, a detector with a wide short M5 (30u/0.15u) over a 1.8 kohm
+source resistor was simulated before any layout. Its beat current was 1.0 to 1.9 uA per detector against the 2.5
+to 3 uA planned, and its offset over the beat (three sigma of the LO-on offset current of 20 samples over twice the
+beat) was 0.84 to 0.97 against 0.64 to 0.70 for the first cut. M5 sat in weak inversion at its 10 uA quiescent
+point, so its gm times R_S was about 0.5, the body effect made its large-signal slope about 1/(2.8 kohm), and the
+kit's 2 nm length error per device is worth about 2 mV of threshold at 0.15 um. The review of the change found the
+same by hand. The square-law detector was kept, with more gate area at a longer length.
+
+Offset before trim over the corners
+-----------------------------------
+
+The first attempt gave M5 four times the gate area at the same W/L (12u/0.6u). The offset at fast_cold and 0.9 GHz
+fell from -37.7 mV to a span of -28.1 to 21.8 mV (mean and three sigma of 20 samples, ``runs/offset_attempts.md``),
+still over 25 mV. A one-off run with mismatch left on one block at a time (the kit's per-device ``mm_ok``, 20
+samples at fast_cold and 0.9 GHz) gave the LO-on offset sigma as 5.5 mV from the detectors, 4.1 mV from the combiner,
+2.0 mV from the amplifier, 1.2 mV from lobuf and 0.9 mV from the balun. Of the combiner's part, 3.8 mV came from its
+PMOS load sources alone. At 0.13 um their output resistance is about a fifth of the S1 and S2 load and moves with
+the kit's 2 nm length error, so the LO gain of the two sides differs and the detectors rectify the difference. The
+second attempt doubled their length to 0.26 um, which also raised the combiner's gain by about 20%, and spent that
+gain on the offset by giving M5 a lower W/L at the same area (10.4u/0.7u). The span became -15.4 to 19.7 mV on the
+extracted core, with the weakest baseband output unchanged.
+
+f_LO ripple at the output
+-------------------------
+
+The detectors' rectified current carries the LO frequency in antiphase, and the output ripple at 0.9 GHz was
+1.1 mV at typical and 1.9 mV at fast_cold on the extracted core, over the 1 mV budget. The capacitor across the two
+filter inputs (XCV3) went from 1 pF to 4 pF, which brought the ripple to 0.82 mV at typical and 1.36 mV at
+fast_cold, with the loop's margins kept (loop bench, differential 82 to 91 degrees, common mode 54 to 65 degrees).
+A 300 ohm filter resistor as well gave 1.17 mV at fast_cold but took the baseband bandwidth to 18 MHz at slow_hot,
+under its 20 MHz, and was taken back. The budget is still missed at fast_cold and stays on the pending list.
+
+First core layout lost a quarter of the beat
+--------------------------------------------
+
+The first floorplan put the MIM capacitors in a row and ran every net on long Metal3 tracks across 330 um. The
+extraction put 35 to 38 fF of wiring on S1 and S2 and 34 to 46 fF on the combiner gates, against estimates of 5 to
+15 fF, and the extracted core gave 25 to 30% less beat current than the schematic. S2 carried 3.8 fF more than S1
+and GN 12 fF less than GP. The core was placed again in one column on the symmetry axis, with each coupling
+capacitor beside the device that it feeds and each pair of mirrored nets in a channel of its own. S1 and S2 now carry
+26.4 and 26.5 fF, GP and GN 19.1 and 18.7 fF, and the loss is 16 to 20% (core_beat bench at 2.4 GHz). Most of what
+is left on S1 and S2 is the drain metal inside the combiner pair and its load sources.
+
+Kit limits met by the first layout
+----------------------------------
+
+The degeneration resistors were 0.48 um long, under the kit's 0.5 um minimum for rppd, so the PCell drew 0.5 um and
+LVS failed. They are now 4.2u/0.5u, the same ratio. The 10 pF RF coupling capacitor was one plate of 6,724 um2,
+over the MIM area limit (MIM.g), and is now two plates of 58 um. The kit's DRC deck also found the nBuLay of
+neighbouring ntaps too close (NBL.b), notches at the guard ring corners (M1.b) and Via4 spacing (V4.b), each mended
+in the layout script.
+
+Recorded make targets cut at a comma
+------------------------------------
+
+The recipe of the recorded targets passes the command to a make function, which splits its arguments at commas. The
+offset split's corner list ``typ,fast_cold`` was cut there, so the target ran one corner without mismatch. Corner
+lists now come from variables, as the crossings target's already did.
+
+Mismatch switched off one device shifts the next ones
+-----------------------------------------------------
+
+The kit's ``mm_ok=0`` stops a device from drawing its random numbers, so every device after it in the netlist gets
+another draw. The offset split gives each device whose mismatch is switched off a twin on ground that keeps it, which
+restored the later devices' currents exactly in a five-device deck. The one-off block split described above was run
+before this was found, so its parts are each from their own draw, and only their spread is comparable.
+
+Trim testbench shortening
+-------------------------
+
+The trim testbench took about 70 CPU seconds a run. Its operating points now skip gmin stepping, which failed on this
+channel anyway and cost about 6 s each, and the staircase holds each code for 40 ns plus 2 ns for every bit that
+switches, in binary order. Three other ways were tried and dropped. Stopping the LO-on run, changing the code and
+resuming moved the trimmed offset by up to 0.046 mV, because the offset still drifts after 50 ns and a new code
+rings for 35 to 45 ns. Smooth code edges without breakpoints let the simulator step over them, and the settling
+check failed at two steps. Holds of 36 ns changed the chosen code of one sample at slow_hot. The bench now takes 37
+CPU seconds a run at typical and up to 67 s at 2.4 GHz and slow_hot, against a target of 40 s, because each of its
+two 50 ns LO-on runs at 20 points a period costs about 20 s and coarser steps move the offset by more than 0.05 mV.
+
+Offset split bench without a band
+---------------------------------
+
+The offset split has no row, so signoff passes no band to it and refuses ``--at`` for it. It takes the band on its
+command line, as the drift testbench does.
+

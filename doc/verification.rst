@@ -4,7 +4,11 @@ Verification
 Every row of the specification is judged by the sign-off command ``signoff run signoff/sixport_i.toml``, which runs
 the testbenches below at each corner, band and mismatch sample that a row asks for. The configuration lists the
 leaf blocks bias, balun, lobuf, core, atrim and diffamp, and every testbench includes ``circuits/sixport_i.spice``
-or the blocks that it needs. Signals enter through 50 ohm sources, trim pins are driven through 1 kohm, and each
+or the blocks that it needs. The core is drawn (``layout/core.py``, built by ``make layout``), so every testbench
+simulates its capacitance-only extraction, and the other blocks as schematics with estimated wire loads.
+``signoff/core.toml`` checks the core's layout (the kit's KLayout DRC, Magic and netgen LVS, extraction) and holds
+one row on the core alone, the beat current of the detector pair at 2.4 GHz (core_beat, at least 1.5 uA, the current
+that gives the 10 mV output row through the amplifier's 4 kohm and its filter). Signals enter through 50 ohm sources, trim pins are driven through 1 kohm, and each
 output pin carries 2 pF.
 
 Testbenches
@@ -23,19 +27,30 @@ Testbenches
      - baseband_output
    * - trim
      - ``tools/trim.py``, one ngspice process a sample. Every ATRIM code is stepped with the LO off as one staircase
-       of 50 ns steps, the LO-on offset is measured at code 64, the code that cancels it is chosen, and the LO-on
-       offset is measured again at that code. An LO-on offset is the mean of OUTP - OUTN over the whole LO periods
-       in the 10 ns after 40 ns of settling. A step that moves by more than 50 uV in its last 5 ns fails the run.
+       in binary order, each code held 40 ns plus 2 ns for every extra bit that switches. The LO-on offset is
+       measured at code 64, the code that cancels it is chosen, and the LO-on offset is measured again at that code
+       (skipped when it is 64). An LO-on offset is the mean of OUTP - OUTN over the whole LO periods in the 10 ns
+       after 40 ns of settling. A step that moves by more than 50 uV in its last 5 ns fails the run. Operating
+       points skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.
      - offset_untrimmed, offset_trimmed, trim_range, trim_step
+   * - drift
+     - ``tools/drift.py``, one ngspice process a sample at 2.4 GHz. The code is chosen at 27 C as in the trim
+       testbench and held, and the LO-on offset is measured at -20 C and 85 C in the same loaded circuit. The figure
+       is the larger of the two slopes from 27 C.
+     - offset_drift (stretch)
    * - phase
      - Bias, balun, lobuf and core with a -10 dBm LO from 50 ohm. Every PTRIM code at 2.4 GHz and the end codes at
        0.9 GHz, each by a short transient whose phase is the fundamental over the last two whole LO periods. An AC
        sweep of the end codes at 0.9 GHz is printed beside.
      - phase_range, phase_step
+   * - phase_carries
+     - The fixture of the phase testbench (``benches/lo_path.spice``) at 2.4 GHz, codes 31, 32, 63, 64, 95 and 96
+       only. The figure is the largest step at the three major carries, over 5 mismatch samples.
+     - phase_carry_step (own row)
    * - isolation
      - 25 ns transient with the LO on and the RF pin into 50 ohm. The LO at the RF pin is taken over the last 20 LO
        periods.
-     - isolation
+     - isolation, and over 20 mismatch samples at typ, isolation_mismatch (own row)
    * - compression
      - 70 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. P1dB is interpolated in dB. When the gain has
        not fallen by 1 dB at -17 dBm, -17 dBm is printed as a lower bound.
@@ -51,7 +66,8 @@ Testbenches
    * - loop
      - The difference amplifier with its bias block. Both loops are broken at the amplifier outputs by Tian's
        method, with 2 pF on each output and the virtual-ground capacitors in place. The closed-loop transimpedance
-       and bandwidth and the ripple for 40 uA of antiphase LO current are printed beside.
+       and bandwidth and the ripple for 40 uA of antiphase LO current are printed beside. A phase that leads at the
+       crossing is wrapped below zero, so a loop that has turned into positive feedback reads as a negative margin.
      - stability_differential, stability_common_mode
    * - startup
      - The whole channel with VDD ramped from 0 V through 1 ohm, in 1 us and in 100 us. The figure is the time from
@@ -68,14 +84,25 @@ Testbenches
        smallest current of each combiner side over the LO cycle and the quiescent detector currents.
      - none (design review R1 and R2)
 
-The testbenches balun and core_levels have no row and are run by ``make blocks``, which records its output in
-``runs/blocks.txt``.
+The testbenches balun and core_levels have no row and are run at the four corners by ``make blocks``, which records
+its output in ``runs/blocks.txt``. core_levels probes devices by their schematic names, so it runs with the core as a
+schematic. The offset split (``tools/offset_split.py``) has no row either. ``make offset-split`` runs it over 20
+samples at typ and fast_cold and records it in ``runs/offset-split.txt``. It is described with the error budget in
+the datasheet.
+
+Two planted faults check that the sign-off catches a designer's slip. Each is a patch in ``tests/faults`` that
+signoff applies to a copy of the project. ``miller_caps_crossed`` takes the difference amplifier's Miller capacitors
+to the opposite outputs, and the loop testbench must fail stability_differential. ``source_strap_missing`` leaves
+the first source strip of every transistor unit in the core layout unstrapped, and LVS must fail.
 
 A second configuration, ``signoff/crossings.toml``, holds the crossings of slow transistors with fast passives and
-of fast transistors with slow passives, at 1.08 V and both temperature ends, with the typical corner beside them.
-It holds the baseband output and the difference amplifier's output common mode there (within 10% of VDD/2, a
-window of the project's own). The main configuration holds the same common-mode row at the locked corners.
-``make crossings`` runs its block testbenches at the four crossings and records them in ``runs/crossings.txt``.
+of fast transistors with slow passives at 1.08 V and both temperature ends, and of fast transistors with fast
+passives at 1.08 V and 85 C. ``make crossings`` runs each block's shortest testbench there once (balun, lobuf's
+phase testbench, core_levels, the trim testbench with one nominal sample, the loop and the start-up of the whole
+channel, and the beat) and records them in ``runs/crossings.txt``. A crossing that passed stays in that record and
+is not rerun. Each case that failed is kept as a row of the configuration at its crossing alone, so CI runs it: the
+baseband output at ss with fast passives and 85 C, and the output common mode and start-up at the two hot crossings
+at 1.08 V.
 
 CPU time
 --------
