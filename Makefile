@@ -50,7 +50,7 @@ corners:
 
 # each block's shortest testbench at the crossings of transistors, passives, supply and temperature
 crossings:
-	$(call record,signoff sim signoff/crossings.toml loop phase startup --corner $(CROSSING_CORNERS) -j $(CORES) && signoff sim signoff/crossings.toml balun beat trim --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --samples 0 -j $(CORES) && signoff sim signoff/crossings.toml core_levels --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --schematic -j $(CORES))
+	$(call record,signoff sim signoff/crossings.toml loop phase startup --corner $(CROSSING_CORNERS) -j $(CORES); signoff sim signoff/crossings.toml balun beat trim --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --samples 0 -j $(CORES); signoff sim signoff/crossings.toml core_levels --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --schematic -j $(CORES))
 
 # offset trim over 200 mismatch samples at the typical corner
 mc:

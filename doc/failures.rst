@@ -114,9 +114,17 @@ At ss, 85 C and 1.08 V with fast passives, a crossing outside the locked corners
 with both outputs at 0.17 V and its inputs at 0.33 V. The CMFB pair had its gates at 3/4 VDD, which left the diode
 load of its reference side only 0.14 V of drain voltage, so that side went into triode and the CMFB could no longer
 turn the first-stage loads down. The sense node and the CMFB reference now sit at 0.65 VDD, and a resistor from the
-sense node to VSS keeps the sense gain at one half, so the common-mode loop keeps its phase margin (48 degrees at
-fast_cold). The outputs now sit 15% above VDD/2 at that crossing, which is still outside the project's own window
-of 10%, and the row stays on the pending list.
+sense node to VSS keeps the sense gain at one half.
+
+The outputs then still sat 15.3% above VDD/2 at that crossing and 9.2% at ff, 85 C and 1.08 V, and the start-up
+testbench failed at both, because it wants the outputs within 5% of VDD/2. The constant-gm bias gives about 13 uA
+there, so the long mirrors need 0.24 V of drain voltage, and the CMFB diode left only 0.36 V for the CMFB pair and
+its tail. The tail XM14 fell out of saturation and lost part of its ratio while the input tail kept its own, so the
+CMFB pair carried 64 against 53 uA and held 40 mV between its gates, 80 mV at the outputs. XM10 and XM11 are now 1.5
+times wider, for a lower gate voltage, and XM14 is 5% over its ratio, which centres the output at both temperature
+ends. The common mode is within -1.6% to +2.2% at every locked corner and crossing, and the start-up passes at every
+crossing (``runs/crossings.txt``). The common-mode margin fell by 4 to 5 degrees, to 49 degrees at fast_cold.
+Doubling the pair and the PMOS mirror instead gave 1.2% but only 37 to 39 degrees of margin.
 
 A first attempt moved the gates of the start-up devices XM3 and XM4 from VDD/2 to VDD/4, so that they could not take
 the tail from the pair. It broke start-up: the startup bench printed settle_us as failed at typ, slow_hot and
@@ -210,4 +218,30 @@ Offset split bench without a band
 
 The offset split has no row, so signoff passes no band to it and refuses ``--at`` for it. It takes the band on its
 command line, as the drift testbench does.
+
+Trim staircase unsettled at the hot crossings
+---------------------------------------------
+
+Run once at the crossings, the trim testbench stopped at two of them. At ff, 85 C and 1.08 V with fast passives the
+operating point still moved 0.12 mV during the 10 ns that code 0 was held, and at ss, 85 C and 1.08 V with fast
+passives the carry from 63 to 64 moved 0.051 mV in its last 5 ns against the 0.050 mV check. Code 0 is now held as
+long as a one-bit step (40 ns), and each extra bit that a carry switches adds 4 ns instead of 2. Both crossings then
+ran (``runs/crossings.txt``), and slow_hot kept its figures within 0.02 mV.
+
+Loop margin read through a wrapped phase
+----------------------------------------
+
+With the planted fault that crosses the Miller capacitors, the loop testbench printed a differential margin of 358
+degrees, because the loop phase at the crossing led by 178 degrees and the margin was taken as 180 plus the phase.
+A leading phase at the crossing is now wrapped below zero, so the faulted loop reads -2.2 degrees and fails, and the
+clean loop still reads 81 to 91 degrees.
+
+Baseband output at ss with fast passives and 85 C
+-------------------------------------------------
+
+At the crossing of ss, 85 C and 1.08 V with fast passives the baseband output at 2.4 GHz is 7.6 mV with the core
+extracted, under the 10 mV row (10.0 mV on the first cut's schematic). The LO path is weakest there: the balun gives
+54 mV and lobuf 43 to 48 mV at the combiner gates at 2.4 GHz, against 73 and 66 mV at slow_hot, and the extracted
+core loses about a fifth of the beat at 2.4 GHz. The case is kept as a row of ``signoff/crossings.toml`` at that
+crossing and stays on the pending list until the LO path has more gain there.
 

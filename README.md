@@ -15,8 +15,16 @@ A_RF A_LO cos(phi). No multiplying mixer is used. The channel runs from one supp
 ```
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/sixport_i.spice` wires them together
-with the estimated wire load of each net between blocks. The combiner and the two detectors form `core`, which will
-be drawn common-centroid. Nothing is drawn yet.
+with the estimated wire load of each net between blocks. The combiner and the two detectors form `core`, which is
+drawn common-centroid by `layout/core.py`, a klayout.db script that places the kit's PCells with the netlists' sizes
+and writes `build/layout/core.gds`. The core passes the kit's KLayout DRC and a Magic and netgen LVS, and every
+testbench simulates its capacitance-only extraction. The other blocks are still schematics.
+
+![core layout](doc/core_layout.png)
+
+The core is 154 by 216 um. The combiner pair, the detector pair and their loads sit in one column on the symmetry
+axis, each pair ABBA with dummies at both ends, with the coupling capacitors mirrored beside them and a ptap guard
+ring around all.
 
 ## Pins
 
