@@ -11,9 +11,11 @@ the two envelopes is proportional to A_RF A_LO cos(phi), which is the I output o
 without a multiplying mixer. The principle is described in S.-M. Moon and H. L. Lee, "Dual-Band Direct Conversion
 Receiver With Additive Mixing Architecture", IEEE Access, vol. 10, 2022, section II.B.
 
-Every figure on this page is from transistor-level simulation of the schematic in ngspice, with the IHP SG13G2
-models, at the corners below. Nothing is drawn yet, so no figure is from an extracted layout, and none is from the
-model. The run that made each figure is named with its table.
+Every figure on this page is from transistor-level simulation in ngspice, with the IHP SG13G2 models, at the
+corners below. The core (the combiner and both detectors) is drawn, and the channel's figures are simulated with its
+capacitance-only extraction and the other blocks as schematics with estimated wire loads. Block figures are from the
+schematic, and none is from the model, which is not built yet. The run that made each figure is named with its
+table.
 
 Operating conditions
 --------------------
@@ -53,227 +55,253 @@ The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, 
 Electrical characteristics
 --------------------------
 
-The rows below are from the sign-off run of commit 5ce69fd on 2026-12-20, kept in ``runs/signoff_first_cut.md``.
-Typical is the worse band at the typical corner, and worst is over every corner, band and mismatch sample. The
-compression figure is a lower bound, because the testbench stops at -17 dBm, where the gain had fallen by at most
-0.35 dB. The output common mode is a row of the project's own.
+The rows below are from the sign-off run of commit 7d9b9d2 on 2026-12-21, kept in ``runs/signoff_corners.md``.
+Every testbench that contains the core simulates its capacitance-only extraction ("extracted core"), and the loop
+testbench holds only the bias block and the difference amplifier ("schematic"). Typical is the worse band at the
+typical corner, and worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch
+samples at every corner, and the offset figures are the mean plus or minus 3 sigma. The compression figure is a lower
+bound, because the testbench stops at -17 dBm. output_common_mode, isolation_mismatch and phase_carry_step are rows
+of the project's own, and core_beat is the row of ``signoff/core.toml`` on the core alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 14 30 20
+   :widths: 18 14 14 26 14 14
 
    * - Row
      - Limit
      - Typical
      - Worst
      - Status
+     - From
    * - baseband_output
      - at least 10 mV
-     - 29.2
-     - 16.5 at slow_hot 2.4 GHz
+     - 22.5
+     - 11.7 at slow_hot 2.4 GHz
      - met
+     - extracted core
    * - isolation
      - at least 30 dB
-     - 63.4
-     - 57.6 at fast_cold 2.4 GHz
+     - 60.8
+     - 56.5 at fast_cold 2.4 GHz
      - met
+     - extracted core
    * - compression
      - at least -22 dBm
      - -17.0 (lower bound)
-     - -17.0 (lower bound) at typ 0.9 GHz
+     - -17.0 (lower bound)
      - met
+     - extracted core
    * - supply_current
      - at most 15 mA
-     - 10.5
-     - 10.5 at typ 2.4 GHz
+     - 10.4
+     - 10.4 at typ 2.4 GHz
      - met
+     - extracted core
    * - offset_untrimmed
      - -25 to 25 mV
-     - -27.5
-     - -37.7 at fast_cold 0.9 GHz, 3 sigma
-     - missed, pending
+     - -11.7 to 14.4 (0.9 GHz)
+     - -15.5 to 19.9 at fast_cold 0.9 GHz
+     - met
+     - extracted core
    * - offset_trimmed
      - -2 to 2 mV
-     - 1.35
-     - -1.38 at slow_hot 0.9 GHz, 3 sigma
+     - -1.16 to 1.02 (2.4 GHz)
+     - -1.28 to 1.13 at fast_cold 2.4 GHz
      - met
+     - extracted core
    * - trim_range
      - at least 30 mV
-     - 68.5
-     - 46.0 at slow_cold 0.9 GHz sample 8
+     - 70.6
+     - 48.1 at slow_cold 0.9 GHz sample 20
      - met
+     - extracted core
    * - trim_step
      - at most 3 mV
-     - 1.45
-     - 1.50 at fast_cold 0.9 GHz sample 17
+     - 1.36
+     - 1.40 at slow_hot 0.9 GHz sample 10
      - met
+     - extracted core
    * - phase_range
      - at least 6 deg
-     - 12.4
+     - 12.3
      - 10.6 at fast_cold
      - met
+     - extracted core
    * - phase_step
      - at most 0.5 deg
      - 0.255
      - 0.294 at slow_hot
      - met
+     - extracted core
    * - function_typical
      - at least 5 mV
-     - 60.2
-     - 60.2 at typ 2.4 GHz
+     - 45.9
+     - 45.9 at typ 2.4 GHz
      - met
+     - extracted core
    * - function
      - at least 5 mV
-     - 60.2
-     - 33.8 at slow_hot 2.4 GHz
+     - 45.9
+     - 22.2 at slow_hot 2.4 GHz
      - met
+     - extracted core
    * - stability_differential
      - at least 50 deg
-     - 81.9
-     - 74.8 at slow_cold
+     - 89.4
+     - 81.1 at slow_cold
      - met
+     - schematic
    * - stability_common_mode
      - at least 45 deg
-     - 53.9
-     - 48.4 at fast_cold
+     - 54.7
+     - 49.1 at fast_cold
      - met
+     - schematic
    * - startup
      - at most 5 us
      - 0.992
-     - 1.09 at slow_cold
+     - 1.13 at slow_cold
      - met
+     - extracted core
    * - model_agreement
      - at most 1 dB
      - -
      - -
      - not built, pending
+     - -
    * - logic_bench
      - at most 0
      - -
      - -
      - not built, pending
+     - -
    * - logic_reset
      - at most 0
      - -
      - -
      - not built, pending
+     - -
    * - flow_setup_slack
      - at least 0 ns
      - -
      - -
      - not built, pending
+     - -
    * - flow_hold_slack
      - at least 0 ns
      - -
      - -
      - not built, pending
+     - -
    * - flow_violations
      - at most 0
      - -
      - -
      - not built, pending
-   * - offset_drift
+     - -
+   * - offset_drift (stretch)
      - at most 20 uV/C
-     - -
-     - -
-     - stretch row, not built
-   * - bpsk_model
+     - 40.7 (5 samples)
+     - 40.7 at typ sample 4
+     - missed, pending
+     - extracted core
+   * - bpsk_model (stretch)
      - at most 0
      - -
      - -
-     - stretch row, not built
+     - not built, pending
+     - -
    * - output_common_mode
      - -10 to 10 %
-     - 3.25
-     - 7.38 at slow_hot
+     - -0.77
+     - -1.53 at slow_cold
      - met
+     - schematic
+   * - isolation_mismatch
+     - at least 30 dB
+     - 48.8
+     - 48.8 at typ 0.9 GHz sample 7
+     - met
+     - extracted core
+   * - phase_carry_step
+     - at most 0.5 deg
+     - 0.382
+     - 0.382 at typ sample 3
+     - met
+     - extracted core
+   * - core_beat
+     - at least 1.5 uA
+     - 2.96
+     - 1.76 at slow_hot
+     - met
+     - extracted core
 
-The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 1.14 mV at typical and
-1.79 mV at fast_cold at 0.9 GHz, and under 0.4 mV at 2.4 GHz.
+The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 0.82 mV at typical and
+1.35 mV at fast_cold at 0.9 GHz, over the plan's 1 mV there, and under 0.3 mV at 2.4 GHz.
 
-Block figures at typical
-------------------------
+Block figures at the corners
+----------------------------
 
-The block testbenches were run by ``make blocks`` on 2026-12-20 and recorded in ``runs/blocks.txt``. The balun
-and core figures are at 0.9 GHz. The core testbench drives the combiner from ideal 200 ohm sources, so its LO at the
-gates is not the LO that lobuf delivers.
+The block testbenches were run by ``make blocks`` on 2026-12-21 and recorded in ``runs/blocks.txt``, on the
+schematic. The balun figures are at 0.9 GHz. The core testbench drives the combiner from ideal 200 ohm sources (90 mV
+at 0.9 GHz, 80 mV at 2.4 GHz), so its LO at the gates is not the LO that lobuf delivers, and holds the detector
+outputs at the virtual-ground level. Each cell gives typ, slow_hot, slow_cold and fast_cold in that order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 46 22 20
+   :widths: 10 40 30 20
 
    * - Block
      - Figure
-     - Typical
+     - typ, slow_hot, slow_cold, fast_cold
      - Plan
    * - balun
-     - Return loss at 0.9 GHz
-     - 14.4 dB
+     - Return loss
+     - 14.4, 15.5, 15.5, 12.5 dB
      - at least 10 dB
    * - balun
-     - LO at the outputs, in phase and inverted, 0.9 GHz
-     - 85.4 and 82.7 mV
+     - LO at the in-phase output
+     - 85.4, 73.1, 77.6, 90.5 mV
      - about 90 mV
    * - balun
      - Smallest common-gate current over the LO cycle, share of its mean
-     - 0.55
-     - above 0.5
-   * - lobuf
-     - LO at the combiner gates, 0.9 GHz, PTRIM 0 and 127
-     - 87.5 and 85.4 mV
-     - 75 to 95 mV
-   * - lobuf
-     - LO at the combiner gates, 2.4 GHz, PTRIM 0 and 127
-     - 76.2 and 66.1 mV
-     - 75 to 95 mV, missed
-   * - lobuf
-     - Phase range at 0.9 GHz, transient and AC
-     - 12.36 and 12.36 deg
-     - at least 6 deg
-   * - lobuf
-     - Largest phase step at 2.4 GHz
-     - 0.255 deg, code 126 to 127
-     - at most 0.5 deg
+     - 0.55, 0.48, 0.41, 0.59
+     - at least 0.5, missed at the slow corners
    * - core
-     - RF at the combiner node, -30 dBm
-     - 8.3 mV
+     - RF at the combiner node, -30 dBm, 0.9 GHz
+     - 8.4, 8.4, 8.0, 8.0 mV
      - 10 mV
    * - core
-     - LO at the combiner gates, 90 mV source through 200 ohm
-     - 81.2 mV
-     - 75 to 95 mV
-   * - core
-     - LO and RF at the detector gates
-     - 191.5 and 19.5 mV
+     - LO and RF at the detector gates, 0.9 GHz
+     - 194 and 20.3, 193 and 20.1, 216 and 21.1, 199 and 19.5 mV
      - 270 and 30 mV
    * - core
-     - Smallest current of a combiner side, share of its bias
-     - 0.70
+     - LO and RF at the detector gates, 2.4 GHz
+     - 148 and 18.3, 146 and 17.9, 158 and 18.3, 152 and 17.8 mV
+     - 240 and 27 mV
+   * - core
+     - Smallest current of a combiner side over the LO cycle, share of its bias, worse band
+     - 0.71, 0.68, 0.60, 0.72
      - at least 0.2
    * - core
-     - Beat current of each detector
-     - 5.26 uA
+     - Beat current of each detector, 0.9 GHz
+     - 5.12, 3.15, 6.10, 7.28 uA
      - 3.5 uA
    * - core
-     - Quiescent net current of each detector, LO off
-     - 1.27 uA into the block
-     - near 0
-   * - diffamp
-     - Transimpedance and bandwidth
-     - 3940 ohm and 30.4 MHz
-     - about 4 kohm, 20 to 40 MHz
-   * - diffamp
-     - Ripple for 40 uA of antiphase LO current at 0.9 GHz
-     - 0.37 mV
-     - under 1 mV
-   * - diffamp
-     - Output common mode against VDD/2
-     - +3.2%
-     - within 10%
-   * - diffamp
-     - Supply current
-     - 2.08 mA
-     - 2.0 mA
+     - Beat current of each detector, 2.4 GHz
+     - 3.63, 2.20, 3.87, 5.30 uA
+     - 3.0 uA
+   * - core
+     - DC current drawn from each virtual ground by the LO, 0.9 GHz
+     - 28.6, 16.6, 33.4, 45.2 uA
+     -
+
+The phase testbench gives the LO that lobuf delivers at the combiner gates, and the loop testbench gives the
+difference amplifier's figures. Both run at every corner in the sign-off run (see the electrical characteristics).
+In the sign-off run, lobuf delivers 86.9 mV at 0.9 GHz and 74.1 to 64.4 mV at 2.4 GHz over the PTRIM codes at
+typical, 70 to 72 mV at 0.9 GHz and 50 to 59 mV at 2.4 GHz at slow_hot and slow_cold, and up to 94.3 mV at fast_cold
+(0.9 GHz, code 0), against the plan's 75 to 95 mV. The difference amplifier's transimpedance is 3530 to 4360 ohm and
+its bandwidth 20.8 to 33.0 MHz over the corners.
 
 Trims
 -----
@@ -282,8 +310,8 @@ ATRIM steers 128 binary-weighted PMOS units of about 0.15 uA between the two vir
 always on OUTA, so code 64 is balanced and a higher code raises OUTP - OUTN by about 1.2 mV a code (the trim testbench prints the
 mean step of every sample as lsb_mv). PTRIM steers the
 tail of each of the seven lobuf slices between a direct pair and a pair driven through a shared RC lag. The phase
-falls steadily with the code, by 12.4 degrees over the whole code range at 0.9 GHz and 29.2 degrees at 2.4 GHz at
-typical (``runs/blocks.txt``).
+falls steadily with the code over the whole code range (phase_range and phase_step in the electrical
+characteristics).
 The phase trim is set before the offset trim, because it moves the LO amplitude slightly. The offset code is
 searched for each band, corner and mismatch sample.
 
@@ -346,3 +374,20 @@ measured one by one. The split divides the trimmed total among them in the ratio
 is a bookkeeping of the residue, not a measurement. The detector and the LO path set the offset before trim at every
 corner, and both scale with the detectors' K and the LO at their gates, so the offset is largest at fast_cold and
 0.9 GHz.
+
+Layout
+------
+
+.. image:: core_layout.png
+   :width: 100%
+
+The core is 154 by 216 um (33,160 um2). It is drawn by ``layout/core.py`` from the kit's PCells, with every size
+taken from the netlists, and checked by the kit's KLayout DRC and by Magic and netgen LVS in ``signoff/core.toml``.
+The combiner pair, its degeneration and load resistors, its load sources and both detectors' M5 and M6 sit in one
+column on the symmetry axis, each pair ABBA with a dummy at both ends. The coupling capacitors are mirrored beside
+the devices they feed, each mirrored pair of nets runs in a channel of its own, and a ptap ring on VSS surrounds the
+core. The capacitance-only extraction holds 512 fF of wiring in all, with 25.1 and 25.3 fF on S1 and S2, 19.2 and
+18.9 fF on the combiner gates, 14.0 and 13.9 fF on the detector gates and 5.3 and 5.0 fF on OUTA and OUTB (the
+extracted netlist of the sign-off run of commit 7d9b9d2, summed net by net). Most of what is on S1 and S2 is the drain
+metal inside the combiner pair and its load sources. The mirrored nets differ by 0.4 fF at the most.
+

@@ -97,7 +97,7 @@ lobuf gives 66 mV per side at the combiner gates at 2.4 GHz and code 127 (record
 95 mV. The
 single-pole lag alone gives 0.87 of the direct amplitude at 30 degrees, and the input and output poles take about
 as much again between 0.9 and 2.4 GHz. The combiner tolerates it in this cut: its smallest side current stays above
-half its bias. The buffer will get more gain at 2.4 GHz when the corners are closed.
+half its bias. The corners did not change the buffer, so the budget is still missed and is on the pending list.
 
 Virtual grounds above VDD/2
 ---------------------------
@@ -173,9 +173,10 @@ The first floorplan put the MIM capacitors in a row and ran every net on long Me
 extraction put 35 to 38 fF of wiring on S1 and S2 and 34 to 46 fF on the combiner gates, against estimates of 5 to
 15 fF, and the extracted core gave 25 to 30% less beat current than the schematic. S2 carried 3.8 fF more than S1
 and GN 12 fF less than GP. The core was placed again in one column on the symmetry axis, with each coupling
-capacitor beside the device that it feeds and each pair of mirrored nets in a channel of its own. S1 and S2 now carry
-26.4 and 26.5 fF, GP and GN 19.1 and 18.7 fF, and the loss is 16 to 20% (core_beat bench at 2.4 GHz). Most of what
-is left on S1 and S2 is the drain metal inside the combiner pair and its load sources.
+capacitor beside the device that it feeds and each pair of mirrored nets in a channel of its own. The loss fell to
+16 to 20% (core_beat at 2.4 GHz, extracted against schematic, run with M5 at 12u/0.6u). With the final sizes S1 and
+S2 carry 25.1 and 25.3 fF and GP and GN 19.2 and 18.9 fF (sign-off run of commit 7d9b9d2). Most of what is left on S1
+and S2 is the drain metal inside the combiner pair and its load sources.
 
 Kit limits met by the first layout
 ----------------------------------
@@ -225,8 +226,11 @@ Trim staircase unsettled at the hot crossings
 Run once at the crossings, the trim testbench stopped at two of them. At ff, 85 C and 1.08 V with fast passives the
 operating point still moved 0.12 mV during the 10 ns that code 0 was held, and at ss, 85 C and 1.08 V with fast
 passives the carry from 63 to 64 moved 0.051 mV in its last 5 ns against the 0.050 mV check. Code 0 is now held as
-long as a one-bit step (40 ns), and each extra bit that a carry switches adds 4 ns instead of 2. Both crossings then
-ran (``runs/crossings.txt``), and slow_hot kept its figures within 0.02 mV.
+long as a one-bit step (40 ns), and each extra bit that a carry switches added 4 ns instead of 2. Both crossings then
+ran (``runs/crossings.txt``). The first whole sign-off run after that (commit b701a9c) still stopped at one sample:
+at slow_cold and 0.9 GHz the 63 to 64 carry of sample 20 moved 0.058 mV in the last 5 ns of its 64 ns. That carry
+swings all seven bits at once, and the amplifier settles slowest at slow_cold (22 MHz). Each extra bit now adds 8 ns
+(88 ns for that carry), and all 20 samples at slow_cold and 0.9 GHz then ran.
 
 Loop margin read through a wrapped phase
 ----------------------------------------

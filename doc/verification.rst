@@ -107,70 +107,80 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit 5ce69fd on 2026-12-20 (``bash .ci/run`` in a fresh clone,
-8 cores, ``-j 8``). Each run is one single-threaded ngspice process, and its time is the wall time of its run
-folder with eight runs sharing the machine, so it is an upper bound of the run's own CPU time. The whole CI run
-took 24.3 minutes and 182 CPU minutes, against the planned 170 to 200. A later run of the same benches on the same
-machine (commit 3a9e8e4) took 27.6 minutes and 209 CPU minutes, and a run of commit 04e59d9 took 36.6 minutes and 265 CPU minutes, so the CPU time moves by
-almost half with the state of the machine. On 2 cores the work projects to 92 to 135 minutes of simulation, over the
-100 minutes allowed and, at the top, over the 120 minutes that CI may take. The trim testbench, at three quarters
-of the total, is where it must be shortened next. The offset trim was shortened
-for this: its codes are stepped as one staircase instead of 128 operating points, and its LO-on runs settle for
-40 ns instead of 70 ns, which moved the untrimmed offset of the two samples that were compared by 0.02 mV.
+The times below are from the sign-off run of commit 7d9b9d2 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
+empty HOME, 8 cores, ``-j 8``). The whole run took 40.3 minutes and 305 CPU minutes (the shell's user time). Each run
+is one single-threaded ngspice process, and its time is the wall time of its run folder with eight runs sharing the
+machine, so it is an upper bound of its own CPU time. The sum of these folder times is 306 minutes. The layout's DRC,
+LVS and extraction, the planted faults and the unit tests take about 2 minutes more.
+
+The run is over the 30 minutes that CI aims at and over the 190 CPU minutes planned for this step, and it is on the
+pending list. Every testbench that contains the core now simulates its extraction, which made the whole-channel
+transients about twice as slow as on the schematic (beat 66 s a run against 28 s, phase 343 s against 162 s). The
+trim testbench is two thirds of the total. It takes 37 to 67 CPU seconds a run on its own with the schematic core,
+and 78 s a run here. On 2 cores the same work projects to about 150 minutes, over the 120 minutes that a CI run may
+take, so the trim testbench and the phase testbench must be shortened before more testbenches are added.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 22 22
+   :widths: 30 10 20 20
 
    * - Testbench
      - Runs
      - Mean per run (s)
      - Total (min)
-   * - beat
-     - 8
-     - 28
-     - 3.7
    * - trim
      - 160
-     - 53
-     - 140.4
+     - 78.1
+     - 208.2
    * - phase
      - 4
-     - 162
-     - 10.8
-   * - isolation
-     - 8
-     - 8
-     - 1.1
-   * - compression
-     - 8
-     - 61
-     - 8.2
-   * - supply
-     - 2
-     - 5
-     - 0.2
+     - 343.1
+     - 22.9
    * - demod
      - 8
-     - 94
-     - 12.6
-   * - loop
-     - 4
-     - 10
-     - 0.7
+     - 144.0
+     - 19.2
+   * - compression
+     - 8
+     - 120.9
+     - 16.1
+   * - isolation and isolation_mismatch
+     - 48
+     - 16.2
+     - 13.0
+   * - drift
+     - 5
+     - 129.8
+     - 10.8
+   * - beat
+     - 8
+     - 66.5
+     - 8.9
+   * - core: core_beat
+     - 3
+     - 54.1
+     - 2.7
    * - startup
      - 4
-     - 12
-     - 0.8
-   * - crossings: beat
-     - 10
-     - 26
-     - 4.3
-   * - crossings: loop
+     - 16.8
+     - 1.1
+   * - phase_carries
      - 5
-     - 7
-     - 0.6
+     - 12.0
+     - 1.0
+   * - supply
+     - 2
+     - 20.7
+     - 0.7
+   * - loop
+     - 4
+     - 2.4
+     - 0.2
+   * - crossings: beat, loop, startup
+     - 5
+     - -
+     - 1.7
    * - all
-     - 221
-     -
-     - 183.2
+     - 264
+     - -
+     - 306.4

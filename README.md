@@ -41,65 +41,76 @@ The trim codes are static. The testbenches drive them through 1 kohm.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 5ce69fd on 2026-12-20 (`bash .ci/run` in a fresh clone),
-whose tables are kept in `runs/signoff_first_cut.md`. All of them are from the schematic: the core is not drawn yet,
-so the rows that the specification asks for after extraction are judged on the schematic, and the model is not
-built. Typical is the worse of the two bands at the typical corner. Worst is over the corners typ, slow_hot,
-slow_cold and fast_cold, and for the offset rows over 20 mismatch samples at each. The compression testbench stops
-at -17 dBm, where the gain had fallen by at most 0.35 dB, so its figure is a lower bound. output_common_mode is a
-row of the project's own.
+Every figure below is from the sign-off run of commit 7d9b9d2 on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
+cores), whose tables are kept in `runs/signoff_corners.md`. Every testbench that contains the core simulates its
+capacitance-only extraction with the other blocks as schematics ("extracted core" below). The loop testbench holds
+the bias block and the difference amplifier alone, so its rows are from the schematic. Typical is the worse band at
+the typical corner. Worst is over the corners typ, slow_hot, slow_cold and fast_cold, and for the mismatch rows over
+their samples (20 for the offset and trim rows, whose figure is the mean plus or minus 3 sigma). The compression
+testbench stops at -17 dBm, so its figure is a lower bound. output_common_mode, isolation_mismatch and
+phase_carry_step are rows of the project's own, and core_beat is the row of `signoff/core.toml`.
 
 | Row | Limit | Typical | Worst | Status | From |
 |---|---|---|---|---|---|
-| baseband_output | at least 10 mV | 29.2 | 16.5 at slow_hot 2.4 GHz | met | schematic |
-| isolation | at least 30 dB | 63.4 | 57.6 at fast_cold 2.4 GHz | met | schematic |
-| compression | at least -22 dBm | -17.0 (lower bound) | -17.0 (lower bound) at typ 0.9 GHz | met | schematic |
-| supply_current | at most 15 mA | 10.5 | 10.5 at typ 2.4 GHz | met | schematic |
-| offset_untrimmed | -25 to 25 mV | -27.5 | -37.7 at fast_cold 0.9 GHz, 3 sigma | missed, pending | schematic |
-| offset_trimmed | -2 to 2 mV | 1.35 | -1.38 at slow_hot 0.9 GHz, 3 sigma | met | schematic |
-| trim_range | at least 30 mV | 68.5 | 46.0 at slow_cold 0.9 GHz sample 8 | met | schematic |
-| trim_step | at most 3 mV | 1.45 | 1.50 at fast_cold 0.9 GHz sample 17 | met | schematic |
-| phase_range | at least 6 deg | 12.4 | 10.6 at fast_cold | met | schematic |
-| phase_step | at most 0.5 deg | 0.255 | 0.294 at slow_hot | met | schematic |
-| function_typical | at least 5 mV | 60.2 | 60.2 at typ 2.4 GHz | met | schematic |
-| function | at least 5 mV | 60.2 | 33.8 at slow_hot 2.4 GHz | met | schematic |
-| stability_differential | at least 50 deg | 81.9 | 74.8 at slow_cold | met | schematic |
-| stability_common_mode | at least 45 deg | 53.9 | 48.4 at fast_cold | met | schematic |
-| startup | at most 5 us | 0.992 | 1.09 at slow_cold | met | schematic |
+| baseband_output | at least 10 mV | 22.5 | 11.7 at slow_hot 2.4 GHz | met | extracted core |
+| isolation | at least 30 dB | 60.8 | 56.5 at fast_cold 2.4 GHz | met | extracted core |
+| compression | at least -22 dBm | -17.0 (lower bound) | -17.0 (lower bound) | met | extracted core |
+| supply_current | at most 15 mA | 10.4 | 10.4 at typ 2.4 GHz | met | extracted core |
+| offset_untrimmed | -25 to 25 mV | -11.7 to 14.4 (0.9 GHz) | -15.5 to 19.9 at fast_cold 0.9 GHz | met | extracted core |
+| offset_trimmed | -2 to 2 mV | -1.16 to 1.02 (2.4 GHz) | -1.28 to 1.13 at fast_cold 2.4 GHz | met | extracted core |
+| trim_range | at least 30 mV | 70.6 | 48.1 at slow_cold 0.9 GHz sample 20 | met | extracted core |
+| trim_step | at most 3 mV | 1.36 | 1.40 at slow_hot 0.9 GHz sample 10 | met | extracted core |
+| phase_range | at least 6 deg | 12.3 | 10.6 at fast_cold | met | extracted core |
+| phase_step | at most 0.5 deg | 0.255 | 0.294 at slow_hot | met | extracted core |
+| function_typical | at least 5 mV | 45.9 | 45.9 at typ 2.4 GHz | met | extracted core |
+| function | at least 5 mV | 45.9 | 22.2 at slow_hot 2.4 GHz | met | extracted core |
+| stability_differential | at least 50 deg | 89.4 | 81.1 at slow_cold | met | schematic |
+| stability_common_mode | at least 45 deg | 54.7 | 49.1 at fast_cold | met | schematic |
+| startup | at most 5 us | 0.992 | 1.13 at slow_cold | met | extracted core |
 | model_agreement | at most 1 dB |  |  | not built, pending |  |
 | logic_bench | at most 0 |  |  | not built, pending |  |
 | logic_reset | at most 0 |  |  | not built, pending |  |
 | flow_setup_slack | at least 0 ns |  |  | not built, pending |  |
 | flow_hold_slack | at least 0 ns |  |  | not built, pending |  |
 | flow_violations | at most 0 |  |  | not built, pending |  |
-| offset_drift | at most 20 uV/C |  |  | stretch row, not built |  |
-| bpsk_model | at most 0 |  |  | stretch row, not built |  |
-| output_common_mode | -10 to 10 % | 3.25 | 7.38 at slow_hot | met | schematic |
+| offset_drift (stretch) | at most 20 uV/C | 40.7 (5 samples) | 40.7 at typ sample 4 | missed, pending | extracted core |
+| bpsk_model (stretch) | at most 0 |  |  | not built, pending |  |
+| output_common_mode | -10 to 10 % | -0.77 | -1.53 at slow_cold | met | schematic |
+| isolation_mismatch | at least 30 dB | 48.8 | 48.8 at typ 0.9 GHz sample 7 | met | extracted core |
+| phase_carry_step | at most 0.5 deg | 0.382 | 0.382 at typ sample 3 | met | extracted core |
+| core_beat | at least 1.5 uA | 2.96 | 1.76 at slow_hot | met | extracted core |
 
-The configuration `signoff/crossings.toml` holds the same baseband output and common-mode rows at slow transistors
-with fast passives and the reverse, at 1.08 V. There the baseband output is 10.0 mV at its worst (ss, 85 C, fast
-passives, 2.4 GHz), which meets the row, and the output common mode is 15.5% above VDD/2 at the same crossing, which
-misses the project's window of 10% and is on the pending list.
-
-The sign-off ends `SIGNOFF OPEN` for both configurations: every item that fails is on `signoff/pending`, which also
-lists the parts of the specification that are not built yet (the core layout and its configuration, the model, the
-trim register and its flow, the planted faults and the stretch benches).
+`signoff/crossings.toml` keeps the cases that failed once at the crossings of transistors, passives, supply and
+temperature (`make crossings`, `runs/crossings.txt`). The baseband output at ss, 85 C and 1.08 V with fast passives
+is 7.6 mV at 2.4 GHz, under its 10 mV, and is on the pending list. The output common mode and start-up at the two hot
+crossings at 1.08 V pass since the CMFB was mended. `signoff/core.toml` signs the drawn core off with SIGNOFF PASS,
+and the other two configurations end SIGNOFF OPEN, with every item that fails on `signoff/pending`. That list also
+holds the parts not built yet (the model, the trim register and its flow, and the faults and stretch run that come
+with them) and the block budgets still missed.
 
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It judges every row of
 the specification over the corners and mismatch samples, and its last line is the verdict: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, `signoff/pending`. ngspice 45
-with libngspice, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with pytest are needed as well.
+with libngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`), Magic and
+netgen, and Python 3 with pytest are needed as well.
 
-On a fresh machine, install what the tests use and run them, including the whole sign-off of both configurations
-(about 25 minutes on 8 cores):
+On a fresh machine, install what the tests use and run them, including the layout and the whole sign-off of the three
+configurations:
 
     bash .ci/run
+
+Build the core layout, and its picture in `doc/`:
+
+    make layout
+    make plots
 
 Simulate the channel at the typical corner in both bands and print its main figures:
 
     make typical
 
-`make blocks` runs the block testbenches, and `make corners` and `make mc` run the longer sweeps whose results are
-kept in `runs/`. The reference manual is in `doc/`.
+The longer runs are make targets whose results are kept in `runs/`: `make blocks` (block testbenches at the four
+corners), `make corners`, `make crossings` (every block's shortest testbench at the crossings of transistors,
+passives, supply and temperature), `make mc` (200 mismatch samples of the trim testbench at typical) and
+`make offset-split` (the offset split into its parts, for the error budget). The reference manual is in `doc/`.

@@ -9,7 +9,10 @@ figure is from the sign-off run of commit 5ce69fd (runs/signoff_first_cut.md).
 |---|---|---|---|---|---|
 | first cut | M5 6u/0.3u, combiner load sources 68u/0.13u | schematic | -37.7 | -27.5 | missed |
 | 1 | M5 12u/0.6u (four times the gate area, same K), C1 0.6 pF | schematic | -28.1 to 21.8 | -19.2 to 14.4 | missed |
-| 2 | as 1, with M5 10.4u/0.7u (K 0.75 times) and load sources 68u/0.26u | extracted (commit d9b7b66) | -15.4 to 19.7 | within -15.4 to 19.7 | met |
+| 2 | as 1, with M5 10.4u/0.7u (K 0.75 times) and load sources 68u/0.26u | extracted (commit d9b7b66) | -15.4 to 19.7 | inside the fast_cold span | met |
+
+The sign-off run of commit 7d9b9d2 (runs/signoff_corners.md), on the design of attempt 2 with the trim testbench's final holds, gives
+-15.5 to 19.9 mV at fast_cold and 0.9 GHz as the worst of every corner and band, and -11.7 to 14.4 mV at typ and 0.9 GHz.
 
 The signoff tables of the two runs, copied unchanged:
 
