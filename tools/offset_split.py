@@ -93,12 +93,7 @@ def lo_off_offset(spice, vdd):
     import trim
 
     trim.set_code(spice, trim.MID_CODE, vdd)
-    start = len(spice.lines)
-    spice.command("option gminsteps=0")
-    spice.command("op")
-    if any(trim.FALLBACK in line.lower() for line in spice.lines[start:]):
-        spice.command("option gminsteps=1")
-        spice.command("op")
+    trim.analysis(spice, "op")
     return spice.vector("v(outp)")[0] - spice.vector("v(outn)")[0]
 
 

@@ -220,15 +220,15 @@ class FakeSpice:
             self.lines += self.answers.pop(0)
 
 
-def test_transient_repeats_a_fallback_with_gmin_stepping():
+def test_analysis_repeats_a_fallback_with_gmin_stepping():
     spice = FakeSpice([["Note: Starting source stepping", "Note: Transient op started"], ["Note: Starting dynamic gmin stepping"]])
-    trim.transient(spice, "tran 1n 10n")
+    trim.analysis(spice, "tran 1n 10n")
     assert spice.commands == ["option gminsteps=0", "tran 1n 10n", "option gminsteps=1", "tran 1n 10n"]
 
 
-def test_transient_runs_once_without_a_fallback():
+def test_analysis_runs_once_without_a_fallback():
     spice = FakeSpice([["Note: Starting source stepping", "Note: Source stepping completed"]])
-    trim.transient(spice, "tran 1n 10n")
+    trim.analysis(spice, "tran 1n 10n")
     assert spice.commands == ["option gminsteps=0", "tran 1n 10n"]
 
 

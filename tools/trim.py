@@ -163,8 +163,8 @@ def staircase(bit, vdd, holds):
     return points
 
 
-def transient(spice, text):
-    """A transient whose operating point is found without gmin stepping, which fails on this channel and costs
+def analysis(spice, text):
+    """An analysis whose operating point is found without gmin stepping, which fails on this channel and costs
     about 6 s. Should ngspice fall back to a transient operating point, the run is repeated with gmin stepping."""
     start = len(spice.lines)
     spice.command("option gminsteps=0")
@@ -184,7 +184,7 @@ def lo_on_offset(spice, flo):
     step = 1 / (20 * flo)
     end = SETTLE_NS * 1e-9 + AVERAGE_NS * 1e-9
     spice.command("save v(outp) v(outn)")
-    transient(spice, f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
+    analysis(spice, f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
     return cycle_mean(*output(spice), 1 / flo, end)
 
 
@@ -205,7 +205,7 @@ def dc_sweep(spice, flo):
     spice.command(f"alter @vlo[sin] = [ 0 0 {flo} ]")
     holds = hold_times()
     spice.command("save v(outp) v(outn)")
-    transient(spice, f"tran {SWEEP_STEP_NS / 2}n {sum(holds):.6g} 0 {SWEEP_STEP_NS}n")
+    analysis(spice, f"tran {SWEEP_STEP_NS / 2}n {sum(holds):.6g} 0 {SWEEP_STEP_NS}n")
     return staircase_levels(*output(spice), holds)
 
 
