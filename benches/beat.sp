@@ -20,7 +20,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-let tstep = 1/(20*flo)
+let tstep = 1/(14*flo)
 tran $&tstep 130n 0 $&tstep
 let vd = v(outp) - v(outn)
 

@@ -26,7 +26,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-let tstep = 1/(20*flo)
+let tstep = 1/(14*flo)
 set tstep = $&tstep
 
 * carrier phase from the alignment run

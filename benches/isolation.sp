@@ -17,7 +17,7 @@ cloadn outn 0 2p
 
 .control
 save v(rf) v(lo)
-let tstep = 1/(20*flo)
+let tstep = 1/(14*flo)
 tran $&tstep 25n 0 $&tstep
 
 * lo at the rf pin over the last 20 lo periods

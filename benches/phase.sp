@@ -56,9 +56,14 @@ echo idd_ma = $&idd_ma
 echo vcm_out = $&vcm_out
 destroy all
 
-* 2.4 GHz transient, every code
-* The phase is the fundamental over two whole periods after four periods of settling. The last
-* linearized sample is dropped so that the window holds whole periods exactly.
+* 2.4 GHz transient, every code from its own operating point
+* Stepped through in one run, a pair switched off keeps conducting for tens of periods while its
+* source node charges through its own subthreshold current, so the carries came out wrong.
+* Phase from the fundamental over the second period at 20 points a period. Start-up and the coarse
+* step shift every code alike, by up to 0.7 degree, and the steps by about 0.002 degree. The last
+* linearized sample is dropped so that the window holds one period exactly.
+* Newton from the junction guess fails at about half of the codes, so gmin stepping starts at once.
+option noopiter gminfactor=100
 set code = 0
 set maxstep = 0
 set maxcode = 0
@@ -78,7 +83,7 @@ repeat 128
   alter @vt4[dc] = $&v4
   alter @vt5[dc] = $&v5
   alter @vt6[dc] = $&v6
-  tran 10.41666667p 2.5n 1.666666667n 10.41666667p
+  tran 20.83333333p 833.3333333p 416.6666667p 20.83333333p
   linearize outp outn
   let last = length(time) - 2
   let wt = 360*2.4g*time[0,last]

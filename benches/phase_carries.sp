@@ -14,7 +14,8 @@ let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 destroy all
 
-* phase at each code either side of a carry, as in the full phase bench
+* phase at each code either side of a carry, with the window of the full phase bench
+option noopiter gminfactor=100
 set worst = 0
 set worstcode = 0
 foreach code 31 32 63 64 95 96
@@ -33,7 +34,7 @@ foreach code 31 32 63 64 95 96
   alter @vt4[dc] = $&v4
   alter @vt5[dc] = $&v5
   alter @vt6[dc] = $&v6
-  tran 10.41666667p 2.5n 1.666666667n 10.41666667p
+  tran 20.83333333p 833.3333333p 416.6666667p 20.83333333p
   linearize outp outn
   let last = length(time) - 2
   let wt = 360*2.4g*time[0,last]

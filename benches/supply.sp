@@ -18,7 +18,7 @@ cloadn outn 0 2p
 
 .control
 save i(vdd)
-let tstep = 1/(20*flo)
+let tstep = 1/(14*flo)
 tran $&tstep 20n 0 $&tstep
 meas tran idd avg i(vdd) from=10n to=20n
 let idd_ma = -1000*idd

@@ -8,8 +8,8 @@ XRN GN VG VSS rppd w=0.5u l=19u $ 10 kohm, 11 MHz corner with the coupling cap
 
 * pair and degeneration
 * M1 drives S2 and M2 drives S1, because the pair inverts the LO and S1 must carry +LO.
-XM1 S2 GP SP VSS sg13_lv_nmos w=48u l=0.13u ng=16 $ 1.9 mA per side, gm near 15 mS, input load near 100 fF with the miller part
-XM2 S1 GN SN VSS sg13_lv_nmos w=48u l=0.13u ng=16 $ 1.9 mA per side, gm near 15 mS, input load near 100 fF with the miller part
+XM1 S2 GP SP VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ 1.9 mA per side, gm near 15 mS, input load near 100 fF with the miller part
+XM2 S1 GN SN VSS sg13_lv_nmos w=48u l=0.13u ng=8 $ 1.9 mA per side, gm near 15 mS, input load near 100 fF with the miller part
 XRD1 SP N VSS rppd w=4.2u l=0.5u $ 40 ohm, 1/gm_eff near 100 ohm per side
 XRD2 SN N VSS rppd w=4.2u l=0.5u $ 40 ohm, 1/gm_eff near 100 ohm per side
 XCR N RF cap_cmim w=58u l=58u m=2 $ 10 pF in two plates under the MIM area limit, 18 ohm at 0.9 GHz, bottom plate on the pin
@@ -18,8 +18,8 @@ XMT N NB VSS VSS sg13_lv_nmos w=180u l=0.2u ng=36 $ 3.75 mA at 0.22 V, 0.2 um fo
 * loads
 XRL1 VDD S2 VSS rppd w=2u l=4.6u $ 620 ohm, near 330 ohm with the output resistances
 XRL2 VDD S1 VSS rppd w=2u l=4.6u $ 620 ohm, near 330 ohm with the output resistances
-XMP1 S2 PB VDD VDD sg13_lv_pmos w=68u l=0.26u ng=16 $ 1.1 mA, 0.26 um so that its output resistance and its length error weigh less in the load
-XMP2 S1 PB VDD VDD sg13_lv_pmos w=68u l=0.26u ng=16 $ same as XMP1
+XMP1 S2 PB VDD VDD sg13_lv_pmos w=68u l=0.26u ng=8 $ 1.1 mA, 0.26 um so that its output resistance and its length error weigh less in the load
+XMP2 S1 PB VDD VDD sg13_lv_pmos w=68u l=0.26u ng=8 $ same as XMP1
 
 * pmos reference
 XMB1 PB NB VSS VSS sg13_lv_nmos w=1u l=0.13u $ 10 uA

@@ -214,6 +214,12 @@ check failed at two steps. Holds of 36 ns changed the chosen code of one sample 
 CPU seconds a run at typical and up to 67 s at 2.4 GHz and slow_hot, against a target of 40 s, because each of its
 two 50 ns LO-on runs at 20 points a period costs about 20 s and coarser steps move the offset by more than 0.05 mV.
 
+Once the core was redrawn with fewer fingers (below), the LO-on runs and the channel testbenches went to 14 points a
+LO period. Against 40 points, the LO-on offset of one sample moved by 19 uV at typ and 2.4 GHz and by 2 and 20 uV
+at slow_cold in the two bands. Against 20 points at typ, the beat and the eye moved by less than 1% in both bands
+(both lower), the f_LO ripple by 1.4%, the isolation by 0.4 dB or less, the compression figures by less than
+0.001 dB, and the supply current not at all.
+
 Offset split bench without a band
 ---------------------------------
 
@@ -249,3 +255,37 @@ extracted, under the 10 mV row (10.0 mV on the first cut's schematic). The LO pa
 core loses about a fifth of the beat at 2.4 GHz. The case is kept as a row of ``signoff/crossings.toml`` at that
 crossing and stays on the pending list until the LO path has more gain there.
 
+Extracted core slowed every channel testbench
+---------------------------------------------
+
+The extractor keeps every gate finger as a transistor of its own, so the first drawn core held 149 transistors
+against 23 in its schematic, and every testbench that simulates it ran about twice as long as on the schematic. The
+combiner pair and its load sources are now drawn in 8 fingers a device (6 and 8.5 um) instead of 16, and each dummy
+is one finger instead of half a device, which leaves 100 transistors. With the same load on the machine, the 2.4 GHz
+beat testbench then took 97 CPU s against 108 s, and a 20 ns LO-on run of the trim testbench 9.3 s against 13.3 s.
+The tail source was tried at 10 um fingers too, but core_beat on the schematic then fell from 3.63 to 2.87 uA at
+typ, so it keeps 36 fingers of 5 um. The pair and load sources at 8 fingers cost 1 to 2% of core_beat on the
+schematic.
+
+LO-on offset still settling after 50 ns
+---------------------------------------
+
+The trim testbench reads each LO-on offset over 40 to 50 ns after the LO is switched on. When the LO is switched on,
+the detectors' rectified current moves the amplifier's input common mode, by about 110 mV at slow_cold. The input
+nodes see the common mode only through R_F and about 6 pF of their own, which gives some 30 ns, and it rings. At
+slow_cold and 0.9 GHz the offset of one sample read -3.09 mV at 50 ns, -2.70 mV at 100 ns and -2.85 mV at 200 ns. At
+2.4 GHz the same sample read -3.12 mV at 50 ns and -2.98 mV at 80 ns. The untrimmed and the trimmed runs carry
+nearly the same error, so the chosen code is off by it, and that sample's trimmed offset at 0.9 GHz is read about
+0.25 mV lower than it settles. Waiting 200 ns would make the LO-on runs four times as long. The cure belongs in the
+circuit (a faster common-mode path at the amplifier inputs, or detector loads that follow the rectified current),
+and the case is on the pending list.
+
+Phase testbench as one staircase
+--------------------------------
+
+Stepping PTRIM through its codes in one transient, instead of one transient a code, gave wrong steps at the carries.
+After 63 to 64 the direct pair of slice 6 is switched off, but its source node charges only through that pair's own
+subthreshold current, from 0.30 V to 0.69 V in 35 LO periods against 0.91 V at the operating point. After 37 periods
+the 63 to 64 step still read 0.243 degree against 0.226 from separate runs. The testbench therefore keeps one
+transient a code from its own operating point, and was shortened by taking the phase over the second LO period at 20
+points a period (every step within 0.003 degree of the former six periods at 40 points, at the four corners).

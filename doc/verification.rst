@@ -8,8 +8,10 @@ or the blocks that it needs. The core is drawn (``layout/core.py``, built by ``m
 simulates its capacitance-only extraction, and the other blocks as schematics with estimated wire loads.
 ``signoff/core.toml`` checks the core's layout (the kit's KLayout DRC, Magic and netgen LVS, extraction) and holds
 one row on the core alone, the beat current of the detector pair at 2.4 GHz (core_beat, at least 1.5 uA, the current
-that gives the 10 mV output row through the amplifier's 4 kohm and its filter). Signals enter through 50 ohm sources, trim pins are driven through 1 kohm, and each
-output pin carries 2 pF.
+that gives the 10 mV output row through the amplifier's 4 kohm and its filter). Signals enter through 50 ohm
+sources, trim pins are driven through 1 kohm, and each output pin carries 2 pF. Transients of the whole channel take
+14 points a LO period. Against 20 points, this moved the figures at typ by 1.4% or 0.4 dB at the most (failure
+notes).
 
 Testbenches
 -----------
@@ -27,11 +29,13 @@ Testbenches
      - baseband_output
    * - trim
      - ``tools/trim.py``, one ngspice process a sample. Every ATRIM code is stepped with the LO off as one staircase
-       in binary order, each code held 40 ns plus 2 ns for every extra bit that switches. The LO-on offset is
+       in binary order, each code held 40 ns plus 8 ns for every extra bit that switches. The LO-on offset is
        measured at code 64, the code that cancels it is chosen, and the LO-on offset is measured again at that code
        (skipped when it is 64). An LO-on offset is the mean of OUTP - OUTN over the whole LO periods in the 10 ns
        after 40 ns of settling. A step that moves by more than 50 uV in its last 5 ns fails the run. Operating
        points skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.
+       The amplifier's input common mode is still settling at 50 ns, which read the trimmed offset of one sample
+       about 0.25 mV low at slow_cold (failure notes, pending).
      - offset_untrimmed, offset_trimmed, trim_range, trim_step
    * - drift
      - ``tools/drift.py``, one ngspice process a sample at 2.4 GHz. The code is chosen at 27 C as in the trim
@@ -40,8 +44,9 @@ Testbenches
      - offset_drift (stretch)
    * - phase
      - Bias, balun, lobuf and core with a -10 dBm LO from 50 ohm. Every PTRIM code at 2.4 GHz and the end codes at
-       0.9 GHz, each by a short transient whose phase is the fundamental over the last two whole LO periods. An AC
-       sweep of the end codes at 0.9 GHz is printed beside.
+       0.9 GHz, each by a short transient from its own operating point. The phase is the fundamental over the second
+       LO period at 20 points a period at 2.4 GHz, and over the fifth and sixth at 40 points at 0.9 GHz. An AC sweep
+       of the end codes at 0.9 GHz is printed beside.
      - phase_range, phase_step
    * - phase_carries
      - The fixture of the phase testbench (``benches/lo_path.spice``) at 2.4 GHz, codes 31, 32, 63, 64, 95 and 96

@@ -356,6 +356,8 @@ def mos(drawing, device, parts=1, dummy=False):
         if fingers % parts and fingers > 1:
             raise SystemExit(f"{fingers} fingers do not split into {parts} equal parts")
         w, fingers = w / parts, max(1, fingers // parts)
+    if dummy:
+        w, fingers = w / fingers, 1
     nets = (bulk, bulk, bulk, bulk) if dummy else (drain, source, gate, bulk)
     return Mos(drawing, kind, w, l, fingers, nets, dummy)
 

@@ -20,6 +20,8 @@ SAMPLE_NS = 5
 SETTLED_V = 50e-6
 EDGE_NS = 2
 SWEEP_STEP_NS = 5
+# against 40 points a period, the LO-on offset of one sample moved by 20 uV or less (typ at 2.4 GHz, slow_cold)
+POINTS_PER_PERIOD = 14
 FALLBACK = "transient op started"
 
 
@@ -180,9 +182,9 @@ def output(spice):
 
 
 def lo_on_offset(spice, flo):
+    step = 1 / (POINTS_PER_PERIOD * flo)
     spice.command(f"alter @vlo[sin] = [ 0 0.2 {flo} ]")
-    step = 1 / (20 * flo)
-    end = SETTLE_NS * 1e-9 + AVERAGE_NS * 1e-9
+    end = (SETTLE_NS + AVERAGE_NS) * 1e-9
     spice.command("save v(outp) v(outn)")
     analysis(spice, f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
     return cycle_mean(*output(spice), 1 / flo, end)
