@@ -218,7 +218,8 @@ Once the core was redrawn with fewer fingers (below), the LO-on runs and the cha
 LO period. Against 40 points, the LO-on offset of one sample moved by 19 uV at typ and 2.4 GHz and by 2 and 20 uV
 at slow_cold in the two bands. Against 20 points at typ, the beat and the eye moved by less than 1% in both bands
 (both lower), the f_LO ripple by 1.4%, the isolation by 0.4 dB or less, the compression figures by less than
-0.001 dB, and the supply current not at all.
+0.001 dB, and the supply current not at all. The LO-off staircase went from a 5 ns to an 8 ns time step, which took 13% of its
+points away and moved its levels by 27 uV at the most against a 1 ns step (12 uV at 5 ns), at typ and slow_hot.
 
 Offset split bench without a band
 ---------------------------------

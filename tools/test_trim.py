@@ -259,4 +259,3 @@ def test_trimmed_offsets_run_again_only_when_the_code_moves(monkeypatch):
     runs.clear()
     assert trim.trimmed_offsets(None, 2.4e9, 1.2, lambda raw: trim.MID_CODE) == (0.004, trim.MID_CODE, 0.004)
     assert runs == [trim.MID_CODE]
-
