@@ -28,9 +28,18 @@ plots: layout
 test:
 	cd tools && $(PYTHON) -m pytest -q
 
-# every configuration; a failing one fails the target after all have run
+# every configuration at once, so that the short ones use the cores that the long one leaves idle at its start;
+# each prints when all have run, and a failing or missing one fails the target
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \
+	  { signoff run $$config -j $(CORES) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

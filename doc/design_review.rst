@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was written, by reading and hand calculation from the specification and
 the plan alone. A second reading of the plan added the cases D1 and D2. The measured first cut and the plan for the
 corners were read again (cases S1 to S5), and the change of the detector that the offset called for was reviewed
-before it was built, by hand and with single-device runs (cases T1 to T3). Cases K1 and K2 were found while the
+before it was built, by hand and with single-device runs (cases T1 to T3). Cases K1 to K3 were found while the
 corners were closed. Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
@@ -166,4 +166,11 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - M
      - Each block's shortest testbench run once at five crossings.
      - ``make crossings``, recorded in ``runs/crossings.txt``.
-
+   * - K3
+     - The trim testbench reads each LO-on offset at 40 to 50 ns, while the amplifier's input common mode, moved by
+       the detectors' rectified current, still settles and rings. One sample's trimmed offset at slow_cold and
+       0.9 GHz reads about 0.25 mV lower than it settles.
+     - M
+     - None yet. The case is on the pending list (trim_lo_settling), and the cure is a faster common-mode path at
+       the amplifier inputs.
+     - LO-on runs of one sample to 200 ns at slow_cold, kept in the failure notes.

@@ -218,8 +218,10 @@ Once the core was redrawn with fewer fingers (below), the LO-on runs and the cha
 LO period. Against 40 points, the LO-on offset of one sample moved by 19 uV at typ and 2.4 GHz and by 2 and 20 uV
 at slow_cold in the two bands. Against 20 points at typ, the beat and the eye moved by less than 1% in both bands
 (both lower), the f_LO ripple by 1.4%, the isolation by 0.4 dB or less, the compression figures by less than
-0.001 dB, and the supply current not at all. The LO-off staircase went from a 5 ns to an 8 ns time step, which took 13% of its
-points away and moved its levels by 27 uV at the most against a 1 ns step (12 uV at 5 ns), at typ and slow_hot.
+0.001 dB, and the supply current not at all. An 8 ns time step for the LO-off staircase was tried and taken back. It took 13% of
+the points away and moved the levels by 27 uV at the most against a 1 ns step (12 uV at 5 ns) at typ and slow_hot,
+but in the sign-off run of commit a969ce7 ten of the 160 trim runs stopped at the settling check of code 1 (0.0501
+against 0.050 mV at fast_cold), and the run took as long as with 5 ns.
 
 Offset split bench without a band
 ---------------------------------
