@@ -55,7 +55,7 @@ The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, 
 Electrical characteristics
 --------------------------
 
-The rows below are from the sign-off run of commit 7d9b9d2 on 2026-12-21, kept in ``runs/signoff_corners.md``.
+The rows below are from the sign-off run of commit 73e0864 on 2026-12-21, kept in ``runs/signoff_corners.md``.
 Every testbench that contains the core simulates its capacitance-only extraction ("extracted core"), and the loop
 testbench holds only the bias block and the difference amplifier ("schematic"). Typical is the worse band at the
 typical corner, and worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch
@@ -75,14 +75,14 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - From
    * - baseband_output
      - at least 10 mV
-     - 22.5
-     - 11.7 at slow_hot 2.4 GHz
+     - 22.3
+     - 12.0 at slow_hot 2.4 GHz
      - met
      - extracted core
    * - isolation
      - at least 30 dB
-     - 60.8
-     - 56.5 at fast_cold 2.4 GHz
+     - 60.5
+     - 56.3 at fast_cold 2.4 GHz
      - met
      - extracted core
    * - compression
@@ -99,50 +99,50 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - extracted core
    * - offset_untrimmed
      - -25 to 25 mV
-     - -11.7 to 14.4 (0.9 GHz)
-     - -15.5 to 19.9 at fast_cold 0.9 GHz
+     - -12.5 to 10.3 (0.9 GHz)
+     - -16.1 to 14.4 at fast_cold 0.9 GHz
      - met
      - extracted core
    * - offset_trimmed
      - -2 to 2 mV
-     - -1.16 to 1.02 (2.4 GHz)
-     - -1.28 to 1.13 at fast_cold 2.4 GHz
+     - -0.78 to 1.08 (2.4 GHz)
+     - -1.02 to 1.12 at fast_cold 0.9 GHz
      - met
      - extracted core
    * - trim_range
      - at least 30 mV
-     - 70.6
-     - 48.1 at slow_cold 0.9 GHz sample 20
+     - 70.5
+     - 47.7 at slow_cold 0.9 GHz sample 20
      - met
      - extracted core
    * - trim_step
      - at most 3 mV
-     - 1.36
-     - 1.40 at slow_hot 0.9 GHz sample 10
+     - 1.41
+     - 1.43 at fast_cold 0.9 GHz sample 2
      - met
      - extracted core
    * - phase_range
      - at least 6 deg
-     - 12.3
+     - 12.35
      - 10.6 at fast_cold
      - met
      - extracted core
    * - phase_step
      - at most 0.5 deg
-     - 0.255
-     - 0.294 at slow_hot
+     - 0.257
+     - 0.296 at slow_hot
      - met
      - extracted core
    * - function_typical
      - at least 5 mV
-     - 45.9
-     - 45.9 at typ 2.4 GHz
+     - 45.3
+     - 45.3 at typ 2.4 GHz
      - met
      - extracted core
    * - function
      - at least 5 mV
-     - 45.9
-     - 22.2 at slow_hot 2.4 GHz
+     - 45.3
+     - 22.7 at slow_hot 2.4 GHz
      - met
      - extracted core
    * - stability_differential
@@ -160,7 +160,7 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
    * - startup
      - at most 5 us
      - 0.992
-     - 1.13 at slow_cold
+     - 1.12 at slow_cold
      - met
      - extracted core
    * - model_agreement
@@ -201,8 +201,8 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - -
    * - offset_drift (stretch)
      - at most 20 uV/C
-     - 40.7 (5 samples)
-     - 40.7 at typ sample 4
+     - 31.8 (5 samples)
+     - 31.8 at typ sample 5
      - missed, pending
      - extracted core
    * - bpsk_model (stretch)
@@ -219,22 +219,26 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - schematic
    * - isolation_mismatch
      - at least 30 dB
-     - 48.8
-     - 48.8 at typ 0.9 GHz sample 7
+     - 48.5
+     - 48.5 at typ 0.9 GHz sample 11
      - met
      - extracted core
    * - phase_carry_step
      - at most 0.5 deg
-     - 0.382
-     - 0.382 at typ sample 3
+     - 0.378
+     - 0.378 at typ sample 3
      - met
      - extracted core
    * - core_beat
      - at least 1.5 uA
      - 2.96
-     - 1.76 at slow_hot
+     - 1.80 at slow_hot
      - met
      - extracted core
+
+The trimmed offset is read 40 to 50 ns after the LO is switched on, while the amplifier's input common mode is still
+settling. For one slow_cold sample that read the trimmed offset about 0.25 mV lower than it settles (failure notes),
+and the case is on the pending list.
 
 The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 0.82 mV at typical and
 1.35 mV at fast_cold at 0.9 GHz, over the plan's 1 mV there, and under 0.3 mV at 2.4 GHz.
@@ -381,13 +385,15 @@ Layout
 .. image:: core_layout.png
    :width: 100%
 
-The core is 154 by 216 um (33,160 um2). It is drawn by ``layout/core.py`` from the kit's PCells, with every size
+The core is 154 by 223 um (34,272 um2). It is drawn by ``layout/core.py`` from the kit's PCells, with every size
 taken from the netlists, and checked by the kit's KLayout DRC and by Magic and netgen LVS in ``signoff/core.toml``.
 The combiner pair, its degeneration and load resistors, its load sources and both detectors' M5 and M6 sit in one
-column on the symmetry axis, each pair ABBA with a dummy at both ends. The coupling capacitors are mirrored beside
-the devices they feed, each mirrored pair of nets runs in a channel of its own, and a ptap ring on VSS surrounds the
-core. The capacitance-only extraction holds 512 fF of wiring in all, with 25.1 and 25.3 fF on S1 and S2, 19.2 and
-18.9 fF on the combiner gates, 14.0 and 13.9 fF on the detector gates and 5.3 and 5.0 fF on OUTA and OUTB (the
-extracted netlist of the sign-off run of commit 7d9b9d2, summed net by net). Most of what is on S1 and S2 is the drain
-metal inside the combiner pair and its load sources. The mirrored nets differ by 0.4 fF at the most.
+column on the symmetry axis, each pair ABBA with a one-finger dummy at both ends. The combiner pair and its load
+sources are drawn in 8 fingers a device, because the extraction keeps every finger as a transistor and each one
+costs simulation time. The coupling capacitors are mirrored beside the devices they feed, each mirrored pair of nets
+runs in a channel of its own, and a ptap ring on VSS surrounds the core. The capacitance-only extraction holds
+503 fF of wiring in all, with 23.8 and 23.9 fF on S1 and S2, 16.4 and 16.9 fF on the combiner gates, 14.0 and
+13.9 fF on the detector gates and 5.3 and 5.0 fF on OUTA and OUTB (the extracted netlist of the sign-off run of
+commit 73e0864, summed net by net). Most of what is on S1 and S2 is the drain metal inside the combiner pair and its
+load sources. The mirrored nets differ by 0.5 fF at the most.
 

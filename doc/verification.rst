@@ -112,18 +112,21 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit 7d9b9d2 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
-empty HOME, 8 cores, ``-j 8``). The whole run took 40.3 minutes and 305 CPU minutes (the shell's user time). Each run
-is one single-threaded ngspice process, and its time is the wall time of its run folder with eight runs sharing the
-machine, so it is an upper bound of its own CPU time. The sum of these folder times is 306 minutes. The layout's DRC,
-LVS and extraction, the planted faults and the unit tests take about 2 minutes more.
+The times below are from the sign-off run of commit 73e0864 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
+empty HOME, 8 cores, ``-j 8``). The whole run took 22.7 minutes and 177 CPU minutes (the shell's user time).
+The three configurations run at once, so the short ones use the cores that the long one leaves idle at its start.
+Each run is one single-threaded ngspice process, and its time is the wall time of its run folder with eight or more
+runs sharing the machine, so it is an upper bound of its own CPU time. The sum of these folder times is 187
+minutes. The layout's DRC, LVS and extraction, the planted faults and the unit tests take about 2 minutes more.
 
-The run is over the 30 minutes that CI aims at and over the 190 CPU minutes planned for this step, and it is on the
-pending list. Every testbench that contains the core now simulates its extraction, which made the whole-channel
-transients about twice as slow as on the schematic (beat 66 s a run against 28 s, phase 343 s against 162 s). The
-trim testbench is two thirds of the total. It takes 37 to 67 CPU seconds a run on its own with the schematic core,
-and 78 s a run here. On 2 cores the same work projects to about 150 minutes, over the 120 minutes that a CI run may
-take, so the trim testbench and the phase testbench must be shortened before more testbenches are added.
+The run is within the 30 minutes that CI aims at and the 190 CPU minutes planned for this step. The same
+simulations, with identical figures, took 30.1 minutes and 220 CPU minutes in the sign-off run of commit 310d418,
+with the configurations run one after another and the trim testbench at 57 s a run. Running the configurations at
+once saves about two minutes of the wall time but no CPU time, so the CPU time of the same work moves by about a fifth
+from run to run on this machine, and the margin to 190 minutes lies within that spread. The trim testbench is 118
+minutes of the run, 44 s a run against the 40 s aimed at, and stays on the pending list. Its LO-off staircase holds
+each of the 128 codes for 40 ns, which the amplifier's output pole and the settling check need, and its two LO-on
+runs last 50 ns each, which is already short of settled (failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -135,57 +138,57 @@ take, so the trim testbench and the phase testbench must be shortened before mor
      - Total (min)
    * - trim
      - 160
-     - 78.1
-     - 208.2
-   * - phase
-     - 4
-     - 343.1
-     - 22.9
-   * - demod
-     - 8
-     - 144.0
-     - 19.2
+     - 44.2
+     - 118.0
    * - compression
      - 8
-     - 120.9
-     - 16.1
+     - 83.4
+     - 11.1
+   * - demod
+     - 8
+     - 87.5
+     - 11.7
    * - isolation and isolation_mismatch
      - 48
-     - 16.2
-     - 13.0
+     - 14.8
+     - 11.8
    * - drift
      - 5
-     - 129.8
-     - 10.8
+     - 87.5
+     - 7.3
    * - beat
      - 8
-     - 66.5
-     - 8.9
+     - 93.5
+     - 12.5
+   * - phase
+     - 4
+     - 62.0
+     - 4.1
    * - core: core_beat
      - 3
-     - 54.1
-     - 2.7
+     - 103.2
+     - 5.2
    * - startup
      - 4
-     - 16.8
-     - 1.1
-   * - phase_carries
-     - 5
-     - 12.0
-     - 1.0
+     - 11.4
+     - 0.8
    * - supply
      - 2
-     - 20.7
-     - 0.7
+     - 17.4
+     - 0.6
+   * - phase_carries
+     - 5
+     - 3.5
+     - 0.3
    * - loop
      - 4
-     - 2.4
+     - 2.5
      - 0.2
    * - crossings: beat, loop, startup
      - 5
      - -
-     - 1.7
+     - 3.5
    * - all
      - 264
      - -
-     - 306.4
+     - 187.0
