@@ -221,7 +221,10 @@ at slow_cold in the two bands. Against 20 points at typ, the beat and the eye mo
 0.001 dB, and the supply current not at all. An 8 ns time step for the LO-off staircase was tried and taken back. It took 13% of
 the points away and moved the levels by 27 uV at the most against a 1 ns step (12 uV at 5 ns) at typ and slow_hot,
 but in the sign-off run of commit a969ce7 ten of the 160 trim runs stopped at the settling check of code 1 (0.0501
-against 0.050 mV at fast_cold), and the run took as long as with 5 ns.
+against 0.050 mV at fast_cold), and the run took as long as with 5 ns. Three other shortenings were dropped. A first LO-on run of 30
+instead of 50 ns, which only has to pick the code, read one slow_cold sample 1.3 mV off, so its code missed by more
+than a step. Ten points a period at 0.9 GHz moved the offset by 43 uV at slow_cold. The KLU solver gave the same
+figures but no gain on the beat testbench.
 
 Offset split bench without a band
 ---------------------------------
