@@ -240,8 +240,8 @@ The trimmed offset is read 40 to 50 ns after the LO is switched on, while the am
 settling. For one slow_cold sample that read the trimmed offset about 0.25 mV lower than it settles (failure notes),
 and the case is on the pending list.
 
-The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 0.82 mV at typical and
-1.35 mV at fast_cold at 0.9 GHz, over the plan's 1 mV there, and under 0.3 mV at 2.4 GHz.
+The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 0.79 mV at typical and
+1.31 mV at fast_cold at 0.9 GHz, over the plan's 1 mV there, and under 0.3 mV at 2.4 GHz.
 
 Block figures at the corners
 ----------------------------

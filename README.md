@@ -84,7 +84,7 @@ phase_carry_step are rows of the project's own, and core_beat is the row of `sig
 
 The trim testbench reads the LO-on offsets 40 to 50 ns after the LO is switched on, while the amplifier's input
 common mode is still settling. That read the trimmed offset of one slow_cold sample about 0.25 mV lower than it
-settles, and the case is on the pending list.
+settles (one-off runs of that sample to 200 ns, in `doc/failures.rst`), and the case is on the pending list.
 
 `signoff/crossings.toml` keeps the cases that failed once at the crossings of transistors, passives, supply and
 temperature (`make crossings`, `runs/crossings.txt`). The baseband output at ss, 85 C and 1.08 V with fast passives
