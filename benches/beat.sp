@@ -1,6 +1,7 @@
 sixport_i baseband beat at RF -30 dBm, LO -10 dBm, 10 MHz offset
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
+.include lo_timestep.spice
 .param flo=2.4e9 fbeat=10e6
 .csparam flo={flo}
 .csparam fbeat={fbeat}
@@ -20,7 +21,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-let tstep = 1/(14*flo)
+let tstep = 1/(lo_points*flo)
 tran $&tstep 130n 0 $&tstep
 let vd = v(outp) - v(outn)
 

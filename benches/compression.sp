@@ -1,6 +1,7 @@
 sixport_i input 1 dB compression, 20 MHz beat, LO -10 dBm
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
+.include lo_timestep.spice
 .param flo=2.4e9 fbeat=20e6 arf=0.02
 .csparam flo={flo}
 .csparam fbeat={fbeat}
@@ -19,7 +20,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-let tstep = 1/(14*flo)
+let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 * -30 dBm
 alterparam arf = 0.02

@@ -1,6 +1,7 @@
 sixport_i BPSK demodulation, 40 Mb/s at RF -30 dBm, LO -10 dBm
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
+.include lo_timestep.spice
 .param flo=2.4e9 mode=0 cph=1 sph=0
 .csparam flo={flo}
 
@@ -26,7 +27,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn)
-let tstep = 1/(14*flo)
+let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 
 * carrier phase from the alignment run

@@ -1,6 +1,7 @@
 sixport_i LO-to-RF isolation, LO -10 dBm, RF port into 50 ohm
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
+.include lo_timestep.spice
 .param flo=2.4e9
 .csparam flo={flo}
 
@@ -17,7 +18,7 @@ cloadn outn 0 2p
 
 .control
 save v(rf) v(lo)
-let tstep = 1/(14*flo)
+let tstep = 1/(lo_points*flo)
 tran $&tstep 25n 0 $&tstep
 
 * lo at the rf pin over the last 20 lo periods

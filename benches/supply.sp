@@ -1,6 +1,7 @@
 sixport_i supply current in operation, LO -10 dBm, RF -30 dBm
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
+.include lo_timestep.spice
 .param flo=2.4e9
 .csparam flo={flo}
 
@@ -18,7 +19,7 @@ cloadn outn 0 2p
 
 .control
 save i(vdd)
-let tstep = 1/(14*flo)
+let tstep = 1/(lo_points*flo)
 tran $&tstep 20n 0 $&tstep
 meas tran idd avg i(vdd) from=10n to=20n
 let idd_ma = -1000*idd

@@ -10,7 +10,7 @@ simulates its capacitance-only extraction, and the other blocks as schematics wi
 one row on the core alone, the beat current of the detector pair at 2.4 GHz (core_beat, at least 1.5 uA, the current
 that gives the 10 mV output row through the amplifier's 4 kohm and its filter). Signals enter through 50 ohm
 sources, trim pins are driven through 1 kohm, and each output pin carries 2 pF. Transients of the whole channel take
-14 points a LO period. Against 20 points, this moved the figures at typ by 1.4% or 0.4 dB at the most (failure
+14 points a LO period (``benches/lo_timestep.spice``). Against 20 points, this moved the figures at typ by 1.4% or 0.4 dB at the most (failure
 notes).
 
 Testbenches

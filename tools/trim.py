@@ -20,7 +20,8 @@ SAMPLE_NS = 5
 SETTLED_V = 50e-6
 EDGE_NS = 2
 SWEEP_STEP_NS = 5
-# against 40 points a period, the LO-on offset of one sample moved by 20 uV or less (typ at 2.4 GHz, slow_cold)
+# as in benches/lo_timestep.spice; against 40 points a period, the LO-on offset of one sample moved by 20 uV or less
+# (typ at 2.4 GHz, slow_cold)
 POINTS_PER_PERIOD = 14
 FALLBACK = "transient op started"
 
