@@ -55,7 +55,7 @@ The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, 
 Electrical characteristics
 --------------------------
 
-The rows below are from the sign-off run of commit 73e0864 on 2026-12-21, kept in ``runs/signoff_corners.md``.
+The rows below are from the sign-off run of commit 887a2e3 on 2026-12-21, kept in ``runs/signoff_corners.md``.
 Every testbench that contains the core simulates its capacitance-only extraction ("extracted core"), and the loop
 testbench holds only the bias block and the difference amplifier ("schematic"). Typical is the worse band at the
 typical corner, and worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch
@@ -394,6 +394,6 @@ costs simulation time. The coupling capacitors are mirrored beside the devices t
 runs in a channel of its own, and a ptap ring on VSS surrounds the core. The capacitance-only extraction holds
 503 fF of wiring in all, with 23.8 and 23.9 fF on S1 and S2, 16.4 and 16.9 fF on the combiner gates, 14.0 and
 13.9 fF on the detector gates and 5.3 and 5.0 fF on OUTA and OUTB (the extracted netlist of the sign-off run of
-commit 73e0864, summed net by net). Most of what is on S1 and S2 is the drain metal inside the combiner pair and its
+commit 887a2e3, summed net by net). Most of what is on S1 and S2 is the drain metal inside the combiner pair and its
 load sources. The mirrored nets differ by 0.5 fF at the most.
 

@@ -260,7 +260,7 @@ extracted, under the 10 mV row (10.0 mV on the first cut's schematic). The LO pa
 54 mV and lobuf 43 to 48 mV at the combiner gates at 2.4 GHz, against 73 and 66 mV at slow_hot, and the extracted
 core loses about a fifth of the beat at 2.4 GHz. The case is kept as a row of ``signoff/crossings.toml`` at that
 crossing and stays on the pending list until the LO path has more gain there. With the core redrawn in fewer
-fingers it reads 8.0 mV (sign-off run of commit 73e0864).
+fingers it reads 8.0 mV (sign-off run of commit 887a2e3).
 
 Extracted core slowed every channel testbench
 ---------------------------------------------

@@ -112,21 +112,21 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit 73e0864 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
-empty HOME, 8 cores, ``-j 8``). The whole run took 22.7 minutes and 177 CPU minutes (the shell's user time).
+The times below are from the sign-off run of commit 887a2e3 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
+empty HOME, 8 cores, ``-j 8``). The whole run took 20.3 minutes and 159 CPU minutes (the shell's user time).
 The three configurations run at once, so the short ones use the cores that the long one leaves idle at its start.
 Each run is one single-threaded ngspice process, and its time is the wall time of its run folder with eight or more
-runs sharing the machine, so it is an upper bound of its own CPU time. The sum of these folder times is 187
+runs sharing the machine, so it is an upper bound of its own CPU time. The sum of these folder times is 164
 minutes. The layout's DRC, LVS and extraction, the planted faults and the unit tests take about 2 minutes more.
 
 The run is within the 30 minutes that CI aims at and the 190 CPU minutes planned for this step. The same
-simulations, with identical figures, took 30.1 minutes and 220 CPU minutes in the sign-off run of commit 310d418,
-with the configurations run one after another and the trim testbench at 57 s a run. Running the configurations at
-once saves about two minutes of the wall time but no CPU time, so the CPU time of the same work moves by about a fifth
-from run to run on this machine, and the margin to 190 minutes lies within that spread. The trim testbench is 118
-minutes of the run, 44 s a run against the 40 s aimed at, and stays on the pending list. Its LO-off staircase holds
-each of the 128 codes for 40 ns, which the amplifier's output pole and the settling check need, and its two LO-on
-runs last 50 ns each, which is already short of settled (failure notes).
+simulations, with identical figures, took 22.7 minutes and 177 CPU minutes in the sign-off run of commit 73e0864, and
+30.1 minutes and 220 CPU minutes in that of commit 310d418, whose configurations ran one after another. Running
+them at once saves about two minutes of the wall time but no CPU time, so the CPU time of the same work moves by
+about a third from run to run on this machine. The trim testbench is 110 minutes of this run, 41 s a run against the
+40 s aimed at (44 and 57 s in the other two runs), and stays on the pending list. Its LO-off staircase holds each of
+the 128 codes for 40 ns, which the amplifier's output pole and the settling check need, and its two LO-on runs last
+50 ns each, which is already short of settled (failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -138,57 +138,57 @@ runs last 50 ns each, which is already short of settled (failure notes).
      - Total (min)
    * - trim
      - 160
-     - 44.2
-     - 118.0
+     - 41.2
+     - 109.9
    * - compression
      - 8
-     - 83.4
-     - 11.1
+     - 55.7
+     - 7.4
    * - demod
      - 8
-     - 87.5
-     - 11.7
+     - 78.9
+     - 10.5
    * - isolation and isolation_mismatch
      - 48
-     - 14.8
-     - 11.8
+     - 13.7
+     - 11.0
    * - drift
      - 5
-     - 87.5
-     - 7.3
+     - 85.3
+     - 7.1
    * - beat
      - 8
-     - 93.5
-     - 12.5
+     - 56.4
+     - 7.5
    * - phase
      - 4
-     - 62.0
-     - 4.1
+     - 60.1
+     - 4.0
    * - core: core_beat
      - 3
-     - 103.2
-     - 5.2
+     - 65.5
+     - 3.3
    * - startup
      - 4
-     - 11.4
-     - 0.8
+     - 11.2
+     - 0.7
    * - supply
      - 2
-     - 17.4
-     - 0.6
+     - 10.5
+     - 0.4
    * - phase_carries
      - 5
-     - 3.5
+     - 3.6
      - 0.3
    * - loop
      - 4
-     - 2.5
-     - 0.2
+     - 1.7
+     - 0.1
    * - crossings: beat, loop, startup
      - 5
      - -
-     - 3.5
+     - 2.2
    * - all
      - 264
      - -
-     - 187.0
+     - 164.4

@@ -43,7 +43,7 @@ The trim codes are static. The testbenches drive them through 1 kohm.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 73e0864 on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
+Every figure below is from the sign-off run of commit 887a2e3 on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
 cores), whose tables are kept in `runs/signoff_corners.md`. Every testbench that contains the core simulates its
 capacitance-only extraction with the other blocks as schematics ("extracted core" below). The loop testbench holds
 the bias block and the difference amplifier alone, so its rows are from the schematic. Typical is the worse band at

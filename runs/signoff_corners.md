@@ -1,4 +1,4 @@
-# Sign-off run of commit 73e0864 on 2026-12-21, `bash .ci/run` in a fresh clone with an empty HOME on 8 cores, 22.7 minutes and 177 CPU minutes. The tables below were written by signoff run (spec/table.md of each configuration) and are copied here unchanged.
+# Sign-off run of commit 887a2e3 on 2026-12-21, `bash .ci/run` in a fresh clone with an empty HOME on 8 cores, 20.3 minutes and 159 CPU minutes. The tables below were written by signoff run (spec/table.md of each configuration) and are copied here unchanged.
 
 ## sixport_i
 
