@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout plots test signoff pending typical blocks corners crossings mc offset-split clean
+.PHONY: check layout plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -22,8 +22,11 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py circuits/core.spice circuits/combiner.spice circuits/detector.spice
 	$(PYTHON_EXE) layout/core.py
 
+# the datasheet's pictures, from the layout and the records in runs/
 plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.9
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON) tools/plots.py
 
 test:
 	cd tools && $(PYTHON) -m pytest -q
@@ -69,6 +72,20 @@ mc:
 # groups are its subcircuits and the extracted core is one flat cell
 offset-split:
 	$(call record,signoff sim $(CONFIG) offset_split --corner $(SPLIT_CORNERS) --samples 20 --schematic -j $(CORES))
+
+# the datasheet's curves: the beat at every corner and band, the phase of every PTRIM code and the trim staircase
+baseband:
+	$(call record,signoff sim $(CONFIG) beat --corner $(LOCKED_CORNERS) --at flo=$(BANDS) -j $(CORES))
+
+phase-codes:
+	signoff sim $(CONFIG) phase --corner typ -j 1 --out build/phase-codes
+	{ echo "# written by make $@ on $$(date -u +%F) from the phase testbench at typ"; \
+	  grep -h "^code \|^trim level " build/phase-codes/spec/phase/typ/run.log; } > runs/phase_codes.txt
+
+staircase:
+	signoff sim $(CONFIG) trim --corner typ --at flo=2.4e9 --samples 2 -j 1 --out build/staircase
+	{ echo "# written by make $@ on $$(date -u +%F) from the trim testbench at typ, 2.4 GHz, mismatch sample 1"; \
+	  sed -n '/^sweep, mV at each code/,$$p' build/staircase/spec/trim/typ_flo_2400000000.0_sample_1/trim.log; } > runs/trim_staircase.txt
 
 clean:
 	rm -rf build

@@ -52,6 +52,61 @@ Operating conditions
 The LO is -10 dBm from a 50 ohm source, the RF is -30 dBm from a 50 ohm source, each output pin is loaded with
 2 pF, and both trim codes are 64 unless a row says otherwise. Offset rows take 20 mismatch samples at every corner.
 
+Pins
+----
+
+.. list-table:: Channel (``circuits/sixport_i.spice``)
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, one domain for the analog blocks and the trim inputs
+   * - LO
+     - input
+     - LO, single-ended from a 50 ohm source, AC-coupled on chip, -10 dBm
+   * - RF
+     - input
+     - RF, single-ended from a 50 ohm source, AC-coupled on chip
+   * - OUTP, OUTN
+     - output
+     - baseband I output, differential, common mode near VDD/2, 2 pF from each pin to VSS
+   * - PTRIM0 to PTRIM6
+     - input
+     - phase trim code, binary, CMOS levels, 64 is mid-range
+   * - ATRIM0 to ATRIM6
+     - input
+     - offset trim code, offset binary, CMOS levels, 64 is no correction, a higher code raises OUTP - OUTN
+
+.. list-table:: Trim register (``logic/trim_register.sv``)
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Description
+   * - rstn
+     - input
+     - asynchronous reset, active low, sets every code to 64 and the band bit to 0
+   * - sck
+     - input
+     - serial clock, 25 MHz at most, sdi is taken on its rising edge
+   * - csn
+     - input
+     - frame select, active low, a frame is loaded on its rising edge
+   * - sdi
+     - input
+     - serial data in, most significant bit first
+   * - sdo
+     - output
+     - serial data out, the word held before the frame, moves after each rising sck edge, 0 while csn is high
+   * - ptrim[6:0], atrim[6:0]
+     - output
+     - the codes of the selected band, wired to PTRIM0 to PTRIM6 and ATRIM0 to ATRIM6 of the channel
+
 Electrical characteristics
 --------------------------
 
@@ -318,6 +373,50 @@ falls steadily with the code over the whole code range (phase_range and phase_st
 characteristics).
 The phase trim is set before the offset trim, because it moves the LO amplitude slightly. The offset code is
 searched for each band, corner and mismatch sample.
+
+Trim register
+-------------
+
+The trim register holds one PTRIM and one ATRIM code for each band and a band bit, which selects the pair that
+drives the channel, because the LO-driven offset and the phase error both change between bands. It is written over a
+four-wire serial port in frames of 32 bits. While csn is low, sdi is shifted in on each rising sck edge, most
+significant bit first, and the rising edge of csn loads the frame. A frame of any other length than 32 bits is
+dropped and the codes stay as they were, so a frame cut short by a host reset leaves no partial code. sdo returns the
+word held before the frame, so a frame of 32 bits reads the old word while it writes the new one. The register
+contains 69 flip-flops and is synthesised and routed by the kit's OpenROAD flow (``flow/``).
+
+.. list-table:: Register word
+   :header-rows: 1
+   :widths: 14 26 14 46
+
+   * - Bits
+     - Field
+     - Reset
+     - Description
+   * - 31
+     - band
+     - 0
+     - 0 selects the 0.9 GHz pair, 1 the 2.4 GHz pair
+   * - 30:28
+     - reserved
+     - 0
+     - ignored on write, read as 0
+   * - 27:21
+     - ptrim_2p4
+     - 64
+     - PTRIM of the 2.4 GHz band
+   * - 20:14
+     - atrim_2p4
+     - 64
+     - ATRIM of the 2.4 GHz band
+   * - 13:7
+     - ptrim_0p9
+     - 64
+     - PTRIM of the 0.9 GHz band
+   * - 6:0
+     - atrim_0p9
+     - 64
+     - ATRIM of the 0.9 GHz band
 
 Error budget
 ------------

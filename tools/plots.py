@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, drawn from the records in runs/."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+DOC = ROOT / "doc"
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
+BEAT_LINE = re.compile(r"^beat (\w+) flo=([0-9.eE+]+): (.*)$")
+
+
+def records(name):
+    path = RUNS / name
+    if not path.exists():
+        raise SystemExit(f"plots: {path} is missing; run the make target that records it")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# written by make"):
+        raise SystemExit(f"plots: {path} does not start with the line of the make target that wrote it")
+    return lines
+
+
+def figures(text):
+    values = {}
+    for item in text.split(","):
+        name, _, value = item.strip().partition("=")
+        values[name] = float(value)
+    return values
+
+
+def baseband():
+    amplitudes = {}
+    for line in records("baseband.txt"):
+        found = BEAT_LINE.match(line)
+        if found:
+            amplitudes[found[1], float(found[2])] = figures(found[3])["amp_mv"]
+    bands = sorted({band for _, band in amplitudes})
+    missing = [(corner, band) for corner in CORNERS for band in bands if (corner, band) not in amplitudes]
+    if len(bands) != 2 or missing:
+        raise SystemExit(f"plots: runs/baseband.txt lacks the beat of {missing or 'both bands'}")
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    width = 0.38
+    for offset, band in enumerate(bands):
+        xs = [index + (offset - 0.5) * width for index in range(len(CORNERS))]
+        axis.bar(xs, [amplitudes[corner, band] for corner in CORNERS], width, label=f"{band / 1e9:.1f} GHz")
+    axis.axhline(10, color="black", linestyle="--", linewidth=1, label="limit")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("OUTP - OUTN beat (mV peak)")
+    axis.set_title("Baseband output, RF -30 dBm, LO -10 dBm, 10 MHz offset, extracted core", fontsize=9)
+    axis.legend(fontsize=8)
+    save(figure, "baseband.png")
+
+
+def phase_codes():
+    codes, phases = [], []
+    for line in records("phase_codes.txt"):
+        words = line.split()
+        if words[:1] == ["code"]:
+            codes.append(int(words[1]))
+            phases.append(float(words[3]))
+    if codes != list(range(128)):
+        raise SystemExit("plots: runs/phase_codes.txt does not hold the phase of every code from 0 to 127")
+
+    steps = [abs(high - low) for low, high in zip(phases, phases[1:])]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, height_ratios=(2, 1))
+    top.plot(codes, phases, marker=".", markersize=3, linewidth=0.8)
+    top.set_ylabel("LO phase (deg)")
+    top.set_title("LO phase at the combiner gates against PTRIM, 2.4 GHz, typ", fontsize=9)
+    bottom.plot(codes[1:], steps, marker=".", markersize=3, linewidth=0.8)
+    bottom.axhline(0.5, color="black", linestyle="--", linewidth=1)
+    bottom.set_ylabel("step (deg)")
+    bottom.set_xlabel("PTRIM code")
+    save(figure, "phase_codes.png")
+
+
+def staircase():
+    lines = records("trim_staircase.txt")
+    if "sweep, mV at each code" not in lines:
+        raise SystemExit("plots: runs/trim_staircase.txt holds no sweep")
+    levels = [line.split() for line in lines[lines.index("sweep, mV at each code") + 1:] if line.strip()]
+    codes = [int(code) for code, _ in levels]
+    if codes != list(range(128)):
+        raise SystemExit("plots: runs/trim_staircase.txt does not hold every code from 0 to 127")
+    values = [float(value) for _, value in levels]
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.step(codes, values, where="mid", linewidth=0.9)
+    axis.axhline(values[64], color="grey", linewidth=0.6)
+    axis.set_xlabel("ATRIM code")
+    axis.set_ylabel("OUTP - OUTN (mV)")
+    axis.set_title("Offset trim staircase, LO off, typ, 2.4 GHz, one mismatch sample, extracted core", fontsize=9)
+    save(figure, "trim_staircase.png")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=110)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    for plot in (baseband, phase_codes, staircase):
+        plot()
+    sys.exit(0)
