@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase clean
+.PHONY: check layout flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -21,6 +21,10 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py circuits/core.spice circuits/combiner.spice circuits/detector.spice
 	$(PYTHON_EXE) layout/core.py
+
+# the trim register through the OpenROAD flow, routed
+flow:
+	flow/run.sh build/flow
 
 # the datasheet's pictures, from the layout and the records in runs/
 plots: layout

@@ -431,52 +431,68 @@ detectors and their bias replica. The split runs on the schematic, because its g
 subcircuits, while the offset rows themselves are judged with the core extracted. The parts add in variance to
 within about 15% of the total, because the groups interact under the LO.
 
-.. list-table:: One sigma over 20 samples, mV
+.. list-table:: One sigma over 20 samples, mV, 0.9 GHz
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 30 12 12 12 12 11 11
 
    * - Part
      - typ, before trim
-     - typ, LO off
+     - typ, after trim
      - fast_cold, before trim
+     - fast_cold, after trim
+     - typ, LO off
      - fast_cold, LO off
    * - Detector mismatch (M5, M6, replica)
      - 3.37
-     - 2.02
+     - 0.92
      - 4.50
+     - 0.83
+     - 2.02
      - 2.60
    * - LO self-mixing (balun, lobuf, combiner)
      - 2.07
-     - 0.00
+     - 0.97
      - 2.85
+     - 0.86
+     - 0.00
      - 0.00
    * - Difference amplifier
      - 1.23
-     - 1.23
+     - 0.39
      - 1.24
+     - 0.26
+     - 1.23
      - 1.20
    * - atrim at mid code
      - 0.06
+     - 0.03
      - 0.06
+     - 0.02
      - 0.06
      - 0.06
    * - bias
      - 0.07
-     - 0.01
+     - 0.03
      - 0.06
+     - 0.02
+     - 0.01
      - 0.00
    * - Total, measured
      - 4.47
-     - 1.98
+     - 0.37
      - 6.37
+     - 0.38
+     - 1.98
      - 2.44
 
-After trim the total is measured again at the code that the trim testbench chooses. Its sigma is 0.37 mV at typ and
-0.38 mV at fast_cold, close to the quantisation of an LSB near 1.2 mV (0.35 mV). The parts after trim are not
-measured one by one. The split divides the trimmed total among them in the ratio of their parts before trim, which
-is a bookkeeping of the residue, not a measurement. The detector and the LO path set the offset before trim at every
-corner, and both scale with the detectors' K and the LO at their gates, so the offset is largest at fast_cold and
-0.9 GHz.
+The totals after trim are measured again at the code that the trim testbench chooses for each sample. They are close
+to the quantisation of an LSB near 1.2 mV (0.35 mV), because one code cancels the sum of every part. The parts after
+trim are not measured one by one. Each is the part before trim scaled by the sample's trimmed total over its total
+before trim, so the column is a bookkeeping of the residue and not a measurement. These shares are correlated and do
+not add in variance to the total. The detector and the LO path set the offset before trim at every corner, and both
+scale with the detectors' K and the LO at their gates, so the offset is largest at fast_cold and 0.9 GHz. The
+planned budget (4.0, 3.0 and 2.0 mV for the detectors, the LO self-mixing and the amplifier at typical, 5.5 mV
+in all) is met by every part.
 
 Layout
 ------
