@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase clean
+.PHONY: check layout logic flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -21,6 +21,13 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py circuits/core.spice circuits/combiner.spice circuits/detector.spice
 	$(PYTHON_EXE) layout/core.py
+
+# the trim register for the d_cosim testbench, which icarus runs inside ngspice
+logic: build/logic/trim_register.vvp
+
+build/logic/trim_register.vvp: logic/trim_register.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 # the trim register through the OpenROAD flow, routed
 flow:
@@ -37,7 +44,7 @@ test:
 
 # every configuration at once, so that the short ones use the cores that the long one leaves idle at its start;
 # each prints when all have run, and a failing or missing one fails the target
-signoff:
+signoff: logic
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \

@@ -58,7 +58,9 @@ module trim_register (
       ptrim_high <= MID_CODE;
       atrim_high <= MID_CODE;
     end else begin
-      frame <= ~frame;
+      // set apart from frame_seen rather than toggled, because a csn pulse without an sck edge would undo the last
+      // toggle and let the bit count run on into the next frame
+      frame <= ~frame_seen;
       if (frame_seen == frame && count == 6'(WORD_BITS)) begin
         band <= shift[BAND_BIT];
         ptrim_high <= shift[PTRIM_HIGH_LSB+:7];
