@@ -296,3 +296,35 @@ subthreshold current, from 0.30 V to 0.69 V in 35 LO periods against 0.91 V at t
 the 63 to 64 step still read 0.243 degree against 0.226 from separate runs. The testbench therefore keeps one
 transient a code from its own operating point, and was shortened by taking the phase over the second LO period at 20
 points a period (every step within 0.003 degree of the former six periods at 40 points, at the four corners).
+
+Trim register loaded a word after an empty frame
+------------------------------------------------
+
+The first register toggled its frame flag on every rising csn edge, and the first sck edge of a frame restarted the
+bit count when the flag differed from the one that the shift side had seen. A csn pulse with no sck edge toggled the
+flag back, so the next frame counted on from the old count. A 32-bit frame after an empty frame was then dropped,
+and a 1-bit frame, an empty frame and a 31-bit frame loaded a word (the pins took PTRIM 89 and ATRIM 113 in the
+self-checking testbench). The rising csn edge now sets the flag to the opposite of the one that the shift side has
+seen, so every frame restarts the count whatever came before. The testbench keeps both sequences, which missed 8
+checks before the change and none after it.
+
+Register in d_cosim never reset
+-------------------------------
+
+With rstn low from time zero, the register in d_cosim never left its unknown state and the trim pins stayed at 0 V.
+The Icarus side sets every input before the register's processes wait on them, so the register sees no falling
+rstn edge. The mixed-signal testbench therefore pulses rstn low from 2.5 to 5 ns. A separate operating point before
+the transient hung ngspice with d_cosim in the circuit, so the reference channel with static trim pins sits in the
+same transient instead of a second run. Gmin stepping failed at every corner and took half of each run, so the deck
+goes to source stepping at once, which gave the same figures in 21 s instead of 35 s at typ.
+
+Frame timing of the trim register in the flow
+---------------------------------------------
+
+csn first had a clock of 40 ns at 50% duty. OpenSTA times csn as data from that clock's own edges, so its falling
+edge at 20 ns left 5 ns for the path to sdo, and setup slack was 3.6 ns. csn is now a clock of two sck periods, high
+for one and low for one, so each of its edges lies one sck period from the nearest rising sck edge, which is the least
+that the frame timing allows. The count registers then missed hold by 0.002 ns, because csn reaches them through
+inverters that the clock tree placed under csn's own leaves, and the hold repair stopped at 0.001 ns. The frame
+timing keeps csn one sck period away from any rising sck edge, so a hold multicycle of one period from csn to sck
+states it. The hold slack is then 0.09 ns at the fast corner (the flow testbench run once on commit 32c47cd).
