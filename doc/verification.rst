@@ -95,10 +95,69 @@ schematic. The offset split (``tools/offset_split.py``) has no row either. ``mak
 samples at typ and fast_cold and records it in ``runs/offset-split.txt``. It is described with the error budget in
 the datasheet.
 
-Two planted faults check that the sign-off catches a designer's slip. Each is a patch in ``tests/faults`` that
+Model
+-----
+
+``model/sixport_i.sv`` is a real-number complex-envelope model of the channel (module ``sixport_i_model``), run in
+Verilator and compiled by Icarus as well. Each rising clock edge advances it by ``time_step_s``. The RF and LO are
+complex envelopes about the LO frequency, given as matched-pin amplitudes (0.01 V is -30 dBm, 0.1 V is -10 dBm). The
+LO passes the balun's two complex gains and lobuf's differential gain, which is linear in PTRIM between code 0 and
+code 127 with a bow fitted at code 64. The combiner gives S1 and S2 their LO and RF parts. Its RF gain has a direct
+part and a part mirrored about the LO phase, because RF in phase with the LO is compressed by the LO and RF in
+quadrature is not, and both shrink with the RF power. Each detector draws k2 A^2 + k3 A^3 + k4 A^4 above its
+quiescent current, where A is the envelope at its gate. The difference amplifier is a transimpedance with a
+second-order section and a real pole, and ATRIM and the noise enter as currents at the virtual grounds. Offsets are
+the detectors' quiescent mismatch, the LO self-mixing that the unequal LO at the two gates gives, a mismatch of the
+two detectors' laws and the amplifier's offset. The noise is a seeded Gaussian sequence (``+model_seed=N``, off with
+``+model_noise=0``) whose density comes from ``.noise`` with the LO off, so it is an estimate.
+
+The parameters are read at time zero from the file named by ``+model_params=PATH``, one name and value a line. A
+missing file, a missing, repeated or unknown name and an unreadable value stop the run with ``$fatal``.
+``tests/cases/model_typ_2p4.params`` holds the typical corner at 2.4 GHz for testbenches that take no corner, and is
+written by ``make model-params``.
+
+``tools/model.py`` takes the parameters at each corner from the same netlists that the other testbenches simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Run
+     - Parameters
+     - CPU at typ (s)
+   * - whole channel, LO off: operating point, AC, ``.noise``, operating points at ATRIM 0 and 127
+     - transimpedance and low pass (fitted from 1 to 100 MHz), output offset, ATRIM step, noise density
+     - 3 to 4
+   * - channel without the difference amplifier, virtual grounds held at their operating point, 60 ns transient
+       at LO -10 dBm: the LO alone, coherent RF at -30 and -17 dBm at 0, 90, 180 and 270 degrees, PTRIM 0 and 127
+     - balun, lobuf, combiner and detector-gate gains under the LO, the detector law fitted to the currents at the
+       measured gate envelopes (the slope weighted from opposite phases), quiescent and LO-on detector currents
+     - 15 to 16
+   * - Verilator build of the model and ``model/model_top.sv``
+     - none
+     - 12 (wall)
+   * - transistor beat as in ``benches/beat.sp``, 130 ns at 14 points a LO period
+     - none
+     - 39
+
+Each phasor is read over the whole LO periods in the last 2 ns of its segment, on the simulator's own points. The
+model's beat (noise off, as in the transient) and the transistor beat are read over the same 100 ns of whole beat
+periods. The testbench prints ``amp_mv``, ``transistor_mv`` and ``error_db``, the model against the transistors in
+dB with its sign. The locked row model_agreement holds it at 1 dB or less, and the own row model_agreement_low at -1
+dB or more, so the bench lists ``error_db`` as printed. The own row model_output holds the model's output at 10 mV
+or more, because a circuit fault moves the model's parameters and the transistors together. ``tools/bpsk.py``
+makes its own parameter runs, sets the ATRIM code that cancels the model's own offset, aligns the carrier by two
+noiseless runs at 0 and 90 degrees, and decides 10,000 PRBS15 bits at 40 Mb/s and -30 dBm at their centres, with
+the noise of seed 1. It prints ``errors`` and ``eye_mv``. ``make model-curves`` records the model's gain from -40 to
+-5 dBm with P1dB, and its output over the RF offset from 1 to 40 MHz, at typ and slow_hot in both bands, in
+``runs/model-curves.txt``.
+
+Three planted faults check that the sign-off catches a designer's slip. Each is a patch in ``tests/faults`` that
 signoff applies to a copy of the project. ``miller_caps_crossed`` takes the difference amplifier's Miller capacitors
 to the opposite outputs, and the loop testbench must fail stability_differential. ``source_strap_missing`` leaves
 the first source strip of every transistor unit in the core layout unstrapped, and LVS must fail.
+``feedback_resistor_half`` draws both feedback resistors of the difference amplifier at half their length, and the
+model testbench must fail model_output.
 
 A second configuration, ``signoff/crossings.toml``, holds the crossings of slow transistors with fast passives and
 of fast transistors with slow passives at 1.08 V and both temperature ends, and of fast transistors with fast

@@ -100,6 +100,70 @@ def staircase():
     save(figure, "trim_staircase.png")
 
 
+def compression():
+    curves, points = {}, None
+    for line in records("model-curves.txt"):
+        found = re.search(r"/model_curves/(\w+?)_flo_([0-9.eE+]+)/command\.log$", line)
+        if found:
+            points = curves.setdefault((found[1], float(found[2])), [])
+            continue
+        found = re.fullmatch(r"gain_at_(m?)(\d+)_dbm_db = (\S+)", line.strip())
+        if found and points is not None:
+            points.append((-float(found[2]) if found[1] else float(found[2]), float(found[3])))
+    curves = {key: sorted(points) for key, points in curves.items()}
+    if not curves or any(len(points) < 20 for points in curves.values()):
+        raise SystemExit("plots: runs/model-curves.txt holds no full gain curve")
+
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for (corner, band), points in sorted(curves.items()):
+        powers, gains = zip(*points)
+        axis.plot(powers, [gain - gains[0] for gain in gains], label=f"{corner}, {band / 1e9:.1f} GHz")
+    axis.axhline(-1, color="black", linestyle="--", linewidth=1)
+    axis.axvline(-22, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("RF power (dBm)")
+    axis.set_ylabel("gain change (dB)")
+    axis.set_title("Model: conversion gain against RF power, LO -10 dBm", fontsize=9)
+    axis.legend(fontsize=8)
+    save(figure, "model_compression.png")
+
+
+def eye():
+    import bpsk
+    import model
+
+    folder = ROOT / "build" / "plots"
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_path = ROOT / "tests" / "cases" / "model_typ_2p4.params"
+    parameters = model.read_parameters(parameters_path)
+    binary = model.build_model(folder, lambda text: None)
+
+    code = bpsk.trim_code(parameters["offset_v"], parameters["atrim_step_v"])
+    common = [f"+atrim={code}", f"+lo_amp={model.LO_V}", "+model_noise=0", f"+run_s={bpsk.ALIGN_S}", "+mode=beat"]
+    rest = bpsk.last_output(model.run_model(binary, parameters_path, "+rf_amp=0", *common))
+    changes = [bpsk.last_output(model.run_model(binary, parameters_path, f"+rf_amp={model.RF_V}", "+rf_offset_hz=0",
+                                                f"+rf_phase_deg={phase}", *common)) - rest for phase in (0, 90)]
+    delay = bpsk.group_delay(parameters["amp_pole_hz"], parameters["amp_q"], parameters["amp_real_pole_hz"])
+    output = model.run_model(binary, parameters_path, "+mode=bpsk", "+trace", "+bits=400", f"+sample_delay_s={delay:.6g}",
+                             f"+rf_amp={model.RF_V}", f"+rf_phase_deg={bpsk.aligned_phase(*changes):.6g}",
+                             f"+atrim={code}", f"+lo_amp={model.LO_V}", f"+model_seed={bpsk.SEED}")
+    times, values = model.model_samples(output)
+
+    bit = 1 / bpsk.BIT_RATE
+    start = 8 * bit + delay
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for index in range(400):
+        window = [(time - start - index * bit, value) for time, value in zip(times, values)
+                  if start + index * bit <= time <= start + (index + 1) * bit]
+        if window:
+            xs, ys = zip(*window)
+            axis.plot([x * 1e9 for x in xs], [y * 1e3 for y in ys], color="tab:blue", alpha=0.08, linewidth=0.8)
+    axis.axvline(bit / 2 * 1e9, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("time in the bit (ns)")
+    axis.set_ylabel("OUTP - OUTN (mV)")
+    axis.set_title("Model: BPSK eye, 40 Mb/s, RF -30 dBm, typ, 2.4 GHz, noise and trimmed offset", fontsize=9)
+    save(figure, "bpsk_eye.png")
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=110)
@@ -107,6 +171,7 @@ def save(figure, name):
 
 
 if __name__ == "__main__":
-    for plot in (baseband, phase_codes, staircase):
+    sys.path.insert(0, str(ROOT / "tools"))
+    for plot in (baseband, phase_codes, staircase, compression, eye):
         plot()
     sys.exit(0)

@@ -1,0 +1,712 @@
+#!/usr/bin/env python3
+"""Parameters of the channel's SystemVerilog model from block runs at one corner and band, the model's beat in
+Verilator, and the transistor beat at the same conditions, run by the sign-off tool as a command bench."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = [ROOT / "model" / "sixport_i.sv", ROOT / "model" / "model_top.sv"]
+MID_CODE = 64
+CODES = 128
+BITS = 7
+
+# source levels, available amplitude at a matched pin
+LO_V = 0.1
+RF_V = 0.01
+RF_LARGE_V = 0.01 * 10 ** (13 / 20)
+RF_PHASES_DEG = (0, 90, 180, 270)
+
+# beat conditions, as in benches/beat.sp
+BEAT_HZ = 10e6
+BEAT_START_NS = 30
+BEAT_END_NS = 130
+POINTS_PER_PERIOD = 14
+
+# front-end transient, in ns: LO settling, then RF and PTRIM segments, each read over its last whole LO periods
+LO_SETTLE_NS = 10
+SEGMENT_NS = 5
+RAMP_NS = 0.5
+WINDOW_NS = 2
+TIME_STEP_S = 0.25e-9
+
+# amplifier fit and noise band
+AC_START_HZ = 1e6
+AC_STOP_HZ = 1e9
+FIT_STOP_HZ = 100e6
+FALLBACK = "transient op started"
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+# measurements
+
+def finite_pair(times, values):
+    times, values = np.asarray(times, dtype=float), np.asarray(values)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 3:
+        raise ValueError("times and values must be equal lists of three or more points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("times and values must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    return times, values
+
+
+def phasor(times, values, frequency, start, end):
+    """Complex amplitude X of values = Re{X exp(j 2 pi f t)} over start to end, which must hold whole periods."""
+    times, values = finite_pair(times, values)
+    if not (frequency > 0 and end > start):
+        raise ValueError("the frequency must be positive and the window not empty")
+    periods = (end - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise ValueError(f"the window holds {periods:.6g} periods, not a whole number")
+    if start < times[0] - 1e-15 or end > times[-1] * (1 + 1e-9):
+        raise ValueError(f"the window {start:.4g} to {end:.4g} s is not inside the run")
+    # the simulator's own points, because resampling a wave of 14 points a period loses 1.7% of its amplitude
+    inside = (times > start) & (times < end)
+    grid = np.concatenate([[start], times[inside], [end]])
+    sampled = np.interp(grid, times, values.real) + 1j * np.interp(grid, times, np.imag(values))
+    return 2 * np.trapezoid(sampled * np.exp(-2j * np.pi * frequency * grid), grid) / (end - start)
+
+
+def window_mean(times, values, start, end):
+    times, values = finite_pair(times, values)
+    if start < times[0] - 1e-15 or end > times[-1] * (1 + 1e-9) or end <= start:
+        raise ValueError("the window must lie inside the run")
+    inside = (times > start) & (times < end)
+    grid = np.concatenate([[start], times[inside], [end]])
+    return float(np.trapezoid(np.interp(grid, times, values), grid) / (end - start))
+
+
+def beat_amplitude(times, values, frequency=BEAT_HZ, start=BEAT_START_NS * 1e-9, end=BEAT_END_NS * 1e-9):
+    """Peak amplitude of the beat over whole beat periods, in the unit of values."""
+    return float(abs(phasor(times, values, frequency, start, end)))
+
+
+def whole_periods_window(end, frequency, length):
+    count = math.floor(length * frequency + 1e-9)
+    if count < 1:
+        raise ValueError("the window is shorter than one period")
+    return end - count / frequency, end
+
+
+def error_db(model, transistor):
+    if not (model > 0 and transistor > 0 and math.isfinite(model) and math.isfinite(transistor)):
+        raise ValueError("both amplitudes must be positive and finite")
+    return 20 * math.log10(model / transistor)
+
+
+# fits
+
+def detector_law(envelopes, currents, odd_pairs=(), odd_weight=30.0):
+    """Coefficients k2, k3, k4 of the rectified current k2 A^2 + k3 A^3 + k4 A^4 above the quiescent level, fitted to
+    levels at the gate envelopes A. Each odd pair (A1, I1, A2, I2) is the same RF at opposite phases, and its
+    difference sets the small-signal slope, so it is weighted well above the levels."""
+    envelopes, currents = np.asarray(envelopes, dtype=float), np.asarray(currents, dtype=float)
+    if envelopes.shape != currents.shape or len(envelopes) < 3:
+        raise ValueError("the law needs three or more envelopes, each with its current")
+    if not (np.all(np.isfinite(envelopes)) and np.all(np.isfinite(currents))) or np.any(envelopes < 0):
+        raise ValueError("envelopes must be finite and not negative, currents finite")
+    scale = max(float(np.max(np.abs(currents))), 1e-15)
+    rows = [[a ** 2, a ** 3, a ** 4] for a in envelopes]
+    targets = list(currents)
+    for a1, i1, a2, i2 in odd_pairs:
+        if not all(map(math.isfinite, (a1, i1, a2, i2))):
+            raise ValueError("odd pairs must be finite")
+        rows.append([odd_weight * (a1 ** n - a2 ** n) for n in (2, 3, 4)])
+        targets.append(odd_weight * (i1 - i2))
+    matrix, targets = np.array(rows), np.array(targets) / scale
+    norms = np.max(np.abs(matrix), axis=0)
+    if np.any(norms == 0):
+        raise ValueError("the envelopes do not span the law")
+    solution, _, rank, _ = np.linalg.lstsq(matrix / norms, targets, rcond=None)
+    if rank < 3:
+        raise ValueError("the envelopes do not determine three coefficients")
+    return tuple(float(value) for value in solution / norms * scale)
+
+
+def rectified(law, envelope):
+    k2, k3, k4 = law
+    return envelope ** 2 * (k2 + envelope * (k3 + envelope * k4))
+
+
+def low_pass(frequencies, pole_hz, q, real_pole_hz):
+    """Second-order section and a real pole, as the model's amplifier."""
+    s = 1j * np.asarray(frequencies) / pole_hz
+    return 1 / (1 + s / q + s * s) / (1 + 1j * np.asarray(frequencies) / real_pole_hz)
+
+
+SEARCH = {"pole_hz": (3e6, 1e9), "q": (0.2, 5.0), "real_pole_hz": (10e6, 20e9)}
+
+
+def amplifier_fit(frequencies, response, stop_hz=FIT_STOP_HZ):
+    """Transimpedance, and the natural frequency, Q and real pole of the low pass that fits the response up to
+    stop_hz, by a grid search narrowed three times. The scale is fitted with the shape, because the response
+    still rises by a few parts in a thousand below its first point."""
+    frequencies, response = np.asarray(frequencies, dtype=float), np.asarray(response, dtype=complex)
+    if frequencies.shape != response.shape or len(frequencies) < 6 or not np.all(np.isfinite(response)):
+        raise ValueError("the response needs six or more finite points")
+    used = frequencies <= stop_hz
+    if used.sum() < 6:
+        raise ValueError("the response has too few points below the fit limit")
+    if not response[0].real != 0 or abs(response[0].imag) > 0.2 * abs(response[0].real):
+        raise ValueError("the first point of the response is not near its dc value")
+    f, target = frequencies[used], response[used]
+    grids = [np.geomspace(*SEARCH[name], 40) for name in SEARCH]
+    best = None
+    for round_ in range(4):
+        poles, qs, reals = np.meshgrid(*grids, indexing="ij")
+        shapes = low_pass(f[None, None, None, :], poles[..., None], qs[..., None], reals[..., None])
+        scales = np.real(np.sum(np.conj(shapes) * target, axis=-1)) / np.sum(np.abs(shapes) ** 2, axis=-1)
+        errors = np.sum(np.abs(scales[..., None] * shapes - target) ** 2, axis=-1)
+        index = np.unravel_index(int(np.argmin(errors)), errors.shape)
+        best = (float(scales[index]), float(poles[index]), float(qs[index]), float(reals[index]))
+        span = 2.0 ** (1 / (round_ + 1))
+        grids = [np.geomspace(value / span, value * span, 21) for value in best[1:]]
+    for value, (low, high) in zip(best[1:], SEARCH.values()):
+        if not low * 1.01 < value < high / 1.01:
+            raise ValueError("the amplifier fit ran to the end of its search range")
+    return best
+
+
+def noise_current(frequencies, output_density, transimpedance, pole_hz, q, real_pole_hz):
+    """White current density at the virtual grounds, A/rtHz, that gives the model the integrated output noise."""
+    frequencies, output_density = np.asarray(frequencies, dtype=float), np.asarray(output_density, dtype=float)
+    if frequencies.shape != output_density.shape or len(frequencies) < 3 or not np.all(np.isfinite(output_density)):
+        raise ValueError("the noise spectrum needs three or more finite points")
+    if np.any(output_density < 0) or not transimpedance:
+        raise ValueError("noise densities must not be negative and the transimpedance not zero")
+    power = np.trapezoid(output_density ** 2, frequencies)
+    gain = np.trapezoid(np.abs(transimpedance * low_pass(frequencies, pole_hz, q, real_pole_hz)) ** 2, frequencies)
+    return float(math.sqrt(power / gain))
+
+
+def lobuf_terms(direct, mid, lagged):
+    """Code 0, code 127 and the bow that puts code 64 on the measured gain."""
+    x = MID_CODE / (CODES - 1)
+    return direct, lagged, (mid - direct * (1 - x) - lagged * x) / (x * (1 - x))
+
+
+def rf_gain(offsets, baseline):
+    """RF gains to a node under the LO, from the node's phasor at each RF phasor less the phasor with the RF off:
+    the direct gain, and the mirrored gain of conj(RF) turned by twice the LO phase at the node. RF in phase with
+    the LO is compressed by the LO and RF in quadrature is not, so the two differ. The phases must come in
+    opposite pairs, which cancel the RF's even effect on the LO part."""
+    if len(offsets) < 4 or len(offsets) % 2:
+        raise ValueError("the RF gains need two or more pairs of opposite phases")
+    if baseline == 0:
+        raise ValueError("the LO phasor at the node is zero")
+    turn = (baseline / abs(baseline)) ** 2
+    matrix = np.array([[rf, turn * np.conj(rf)] for rf, _ in offsets])
+    changes = np.array([node - baseline for _, node in offsets])
+    (direct, mirror), _, rank, _ = np.linalg.lstsq(matrix, changes, rcond=None)
+    if rank < 2:
+        raise ValueError("the RF phasors do not separate the direct and the mirrored gain")
+    return complex(direct), complex(mirror)
+
+
+# parameter file
+
+PARAMETER_NAMES = [
+    "time_step_s", "flo_hz", "lo_ref_v", "rf_ref_v",
+    "balun_p_re", "balun_p_im", "balun_n_re", "balun_n_im",
+    "lobuf_direct_re", "lobuf_direct_im", "lobuf_lagged_re", "lobuf_lagged_im", "lobuf_bow_re", "lobuf_bow_im",
+    "combiner_lo_s1_re", "combiner_lo_s1_im", "combiner_lo_s2_re", "combiner_lo_s2_im",
+    "combiner_rf_s1_re", "combiner_rf_s1_im", "combiner_rf_s2_re", "combiner_rf_s2_im",
+    "combiner_rf_s1_mirror_re", "combiner_rf_s1_mirror_im", "combiner_rf_s2_mirror_re", "combiner_rf_s2_mirror_im",
+    "combiner_rf_compression_per_v2", "combiner_lo_desense_per_v2",
+    "detector_coupling_re", "detector_coupling_im", "detector_k2", "detector_k3", "detector_k4",
+    "detector_offset_a", "detector_gain_mismatch",
+    "amp_transimpedance_ohm", "amp_pole_hz", "amp_q", "amp_real_pole_hz", "amp_offset_v",
+    "atrim_step_v", "offset_v", "noise_current_a_rthz",
+]
+
+
+def write_parameters(path, parameters, first_line, notes=()):
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    extra = [name for name in parameters if name not in PARAMETER_NAMES]
+    if missing or extra:
+        raise ValueError(f"parameters missing {missing}, unknown {extra}")
+    bad = [name for name in PARAMETER_NAMES if not math.isfinite(parameters[name])]
+    if bad:
+        raise ValueError(f"parameters not finite: {bad}")
+    lines = [f"# {first_line}", *(f"# {note}" for note in notes)]
+    lines += [f"{name} {parameters[name]:.9g}" for name in PARAMETER_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ValueError(f"{path} line {number} is not a name and a number")
+        values[words[0]] = float(words[1])
+    return values
+
+
+def complex_parameters(parameters, name, value):
+    parameters[f"{name}_re"], parameters[f"{name}_im"] = float(value.real), float(value.imag)
+
+
+def model_lo_gates(parameters, code, lo_amp):
+    """The model's LO at the detector gates, as sixport_i.sv computes it."""
+    p = parameters
+    x = code / (CODES - 1)
+    balun = (complex(p["balun_p_re"], p["balun_p_im"]) - complex(p["balun_n_re"], p["balun_n_im"])) * lo_amp
+    lobuf = (complex(p["lobuf_direct_re"], p["lobuf_direct_im"]) * (1 - x) + complex(p["lobuf_lagged_re"], p["lobuf_lagged_im"]) * x
+             + complex(p["lobuf_bow_re"], p["lobuf_bow_im"]) * x * (1 - x))
+    coupling = complex(p["detector_coupling_re"], p["detector_coupling_im"])
+    gates = balun * lobuf
+    return (coupling * complex(p["combiner_lo_s1_re"], p["combiner_lo_s1_im"]) * gates,
+            coupling * complex(p["combiner_lo_s2_re"], p["combiner_lo_s2_im"]) * gates)
+
+
+# decks
+
+def front_cell(top):
+    """The channel without its difference amplifier, with the virtual grounds as pins."""
+    if not re.search(r"(?m)^XAMP ", top):
+        raise ValueError("the top cell has no XAMP")
+    cell = re.sub(r"(?m)^XAMP .*\n", "", top)
+    cell, count = re.subn(r"(?i)^\.subckt\s+sixport_i\s+VDD\s+VSS\s+LO\s+RF\s+OUTP\s+OUTN",
+                          ".subckt sixport_i_front VDD VSS LO RF vga vgb", cell)
+    if count != 1:
+        raise ValueError("the top cell's pins are not VDD VSS LO RF OUTP OUTN first")
+    return re.sub(r"(?im)^\.ends\b.*$", ".ends sixport_i_front", cell)
+
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{value:.6g}" for value in points) + ")"
+
+
+def segment_plan(flo):
+    """RF and PTRIM segments of the front-end transient as (name, rf phasor, ptrim, start, end)."""
+    plan, start = [("lo", 0j, MID_CODE, 0.0, LO_SETTLE_NS * 1e-9)], LO_SETTLE_NS * 1e-9
+    for level in (RF_V, RF_LARGE_V):
+        for phase in RF_PHASES_DEG:
+            rf = level * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
+            plan.append((f"rf_{level:.4g}_{phase}", rf, MID_CODE, start, start + SEGMENT_NS * 1e-9))
+            start += SEGMENT_NS * 1e-9
+    for code in (0, CODES - 1):
+        plan.append((f"ptrim_{code}", 0j, code, start, start + SEGMENT_NS * 1e-9))
+        start += SEGMENT_NS * 1e-9
+    return plan
+
+
+def front_deck(header, netlist, cell, vdd, flo, vga, vgb):
+    plan = segment_plan(flo)
+    ramp = RAMP_NS * 1e-9
+    rf_i, rf_q, ptrims = [0.0, 0.0], [0.0, 0.0], [[0.0, vdd * bit] for bit in code_bits(MID_CODE)]
+    for _, rf, code, start, end in plan[1:]:
+        rf_i += [start, rf_i[-1], start + ramp, 2 * rf.real]
+        rf_q += [start, rf_q[-1], start + ramp, 2 * rf.imag]
+        for bit, value in enumerate(code_bits(code)):
+            ptrims[bit] += [start, ptrims[bit][-1], start + ramp, vdd * value]
+    pins = "\n".join(f"vp{bit} sp{bit} 0 {pwl(ptrims[bit])}\nrp{bit} sp{bit} p{bit} 1k\n"
+                     f"va{bit} sa{bit} 0 dc {vdd * value}\nra{bit} sa{bit} a{bit} 1k"
+                     for bit, value in enumerate(code_bits(MID_CODE)))
+    return f"""sixport_i model parameters, channel without the difference amplifier
+.include "{header}"
+.include "{netlist}"
+{cell}
+vdd vdd 0 dc {vdd}
+xdut vdd 0 lo rf vga vgb p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 sixport_i_front
+{pins}
+vloa loa 0 {pwl([0, 0, ramp, 2 * LO_V])}
+blo los 0 v = v(loa)*cos(2*pi*{flo}*time)
+rlo los lo 50
+vrfi rfi 0 {pwl(rf_i)}
+vrfq rfq 0 {pwl(rf_q)}
+brf rfs 0 v = v(rfi)*cos(2*pi*{flo}*time) - v(rfq)*sin(2*pi*{flo}*time)
+rrf rfs rf 50
+vga vga 0 dc {vga}
+vgb vgb 0 dc {vgb}
+.end
+""", plan
+
+
+def channel_deck(header, netlist, top, vdd, flo, lo_amplitude, rf_amplitude, rf_hz):
+    pins = "\n".join(f"vp{bit} sp{bit} 0 dc {vdd * value}\nrp{bit} sp{bit} p{bit} 1k\n"
+                     f"va{bit} sa{bit} 0 dc {vdd * value}\nra{bit} sa{bit} a{bit} 1k"
+                     for bit, value in enumerate(code_bits(MID_CODE)))
+    return f"""sixport_i model parameters, whole channel
+.include "{header}"
+.include "{netlist}"
+{top}
+vdd vdd 0 dc {vdd}
+xdut vdd 0 lo rf outp outn p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 sixport_i
+{pins}
+vlo los 0 dc 0 sin(0 {2 * lo_amplitude} {flo})
+rlo los lo 50
+vrf rfs 0 dc 0 sin(0 {2 * rf_amplitude} {rf_hz})
+rrf rfs rf 50
+cloadp outp 0 2p
+cloadn outn 0 2p
+iac xdut.vga xdut.vgb dc 0 ac 1
+.end
+"""
+
+
+# simulations
+
+def analysis(spice, text):
+    """As in the trim testbench: no gmin stepping, and once more with it after a transient operating point."""
+    start = len(spice.lines)
+    spice.command("option gminsteps=0")
+    spice.command(text)
+    if any(FALLBACK in line.lower() for line in spice.lines[start:]):
+        spice.command("option gminsteps=1")
+        spice.command(text)
+
+
+def gate_nodes(netlist_text):
+    if "xdeta_g" in netlist_text:
+        return "xdut.xcore.xdeta_g", "xdut.xcore.xdetb_g"
+    return "xdut.xcore.xdeta.g", "xdut.xcore.xdetb.g"
+
+
+def channel_runs(spice, vdd, flo, log):
+    """Operating point, transimpedance, noise and ATRIM step of the whole channel with the LO off."""
+    start = time.process_time()
+    analysis(spice, "op")
+    op = {name: spice.vector(name)[0] for name in ("v(outp)", "v(outn)", "v(xdut.vga)", "v(xdut.vgb)")}
+    offset = op["v(outp)"] - op["v(outn)"]
+
+    spice.command("save v(outp) v(outn)")
+    analysis(spice, f"ac dec 20 {AC_START_HZ:g} {AC_STOP_HZ:g}")
+    spice.command("let response_re = real(v(outp) - v(outn))")
+    spice.command("let response_im = imag(v(outp) - v(outn))")
+    spice.command("let response_hz = real(frequency)")
+    frequencies = np.array(spice.vector("response_hz"))
+    response = np.array(spice.vector("response_re")) + 1j * np.array(spice.vector("response_im"))
+
+    # KLU gives wrong noise, so the sparse solver is set for this analysis
+    spice.command("delete all")
+    spice.command("option sparse")
+    analysis(spice, f"noise v(outp,outn) iac dec 20 {AC_START_HZ:g} {AC_STOP_HZ:g}")
+    spice.command("setplot noise1")
+    spice.command("let noise_hz = real(frequency)")
+    noise_frequencies = np.array(spice.vector("noise_hz"))
+    density = np.array(spice.vector("onoise_spectrum"))
+    spice.command("option klu")
+
+    levels = {}
+    for code in (0, CODES - 1):
+        for bit, value in enumerate(code_bits(code)):
+            spice.command(f"alter va{bit} dc = {vdd * value}")
+        analysis(spice, "op")
+        levels[code] = spice.vector("v(outp)")[0] - spice.vector("v(outn)")[0]
+    for bit, value in enumerate(code_bits(MID_CODE)):
+        spice.command(f"alter va{bit} dc = {vdd * value}")
+    log(f"channel op, ac, noise and atrim: {time.process_time() - start:.1f} s")
+    return {"offset": offset, "vga": op["v(xdut.vga)"], "vgb": op["v(xdut.vgb)"], "frequencies": frequencies,
+            "response": response, "noise_frequencies": noise_frequencies, "density": density,
+            "atrim_step": (levels[CODES - 1] - levels[0]) / (CODES - 1)}
+
+
+def front_run(spice, plan, flo, gates, log):
+    start = time.process_time()
+    nodes = ["xdut.lobp", "xdut.lobn", "xdut.lop", "xdut.lon", "xdut.xcore.s1", "xdut.xcore.s2", *gates]
+    spice.command("save " + " ".join(f"v({node})" for node in nodes) + " i(vga) i(vgb)")
+    step = 1 / (POINTS_PER_PERIOD * flo)
+    analysis(spice, f"tran {step:.6g} {plan[-1][4]:.6g} 0 {step:.6g}")
+    times = np.array(spice.vector("time"))
+    waves = {node: np.array(spice.vector(f"v({node})")) for node in nodes}
+    # current drawn from each virtual ground by its detector
+    sinks = {"a": -np.array(spice.vector("i(vga)")), "b": -np.array(spice.vector("i(vgb)"))}
+    segments = {}
+    for name, rf, code, begin, end in plan:
+        window = whole_periods_window(end, flo, WINDOW_NS * 1e-9)
+        segments[name] = {"rf": rf, "code": code,
+                          **{node: phasor(times, waves[node], flo, *window) for node in nodes},
+                          **{side: window_mean(times, sinks[side], *window) for side in sinks}}
+    quiescent = {side: float(sinks[side][0]) for side in sinks}
+    log(f"front-end transient, {plan[-1][4] * 1e9:.0f} ns: {time.process_time() - start:.1f} s")
+    return segments, quiescent
+
+
+def extract(spice, header, netlist, vdd, flo, folder, log):
+    import trim
+
+    top = trim.top_cell(ROOT / "circuits" / "sixport_i.spice")
+    netlist_text = Path(netlist).read_text()
+    gates = gate_nodes(netlist_text)
+
+    channel_path = Path(folder) / "model_channel.sp"
+    channel_path.write_text(channel_deck(header, netlist, top, vdd, flo, 0.0, 0.0, flo))
+    spice.command(f"source {channel_path}")
+    channel = channel_runs(spice, vdd, flo, log)
+
+    text, plan = front_deck(header, netlist, front_cell(top), vdd, flo, channel["vga"], channel["vgb"])
+    front_path = Path(folder) / "model_front.sp"
+    front_path.write_text(text)
+    spice.command("remcirc")
+    spice.command(f"source {front_path}")
+    segments, quiescent = front_run(spice, plan, flo, gates, log)
+    spice.command("remcirc")
+    return fit(channel, segments, quiescent, gates, flo)
+
+
+def fit(channel, segments, quiescent, gates, flo):
+    gate_a, gate_b = gates
+    lo = segments["lo"]
+    p = {"time_step_s": TIME_STEP_S, "flo_hz": flo, "lo_ref_v": LO_V, "rf_ref_v": RF_V}
+
+    # balun and lobuf
+    complex_parameters(p, "balun_p", lo["xdut.lobp"] / LO_V)
+    complex_parameters(p, "balun_n", lo["xdut.lobn"] / LO_V)
+    lobuf = {}
+    for name in ("ptrim_0", "lo", f"ptrim_{CODES - 1}"):
+        seg = segments[name]
+        lobuf[seg["code"]] = (seg["xdut.lop"] - seg["xdut.lon"]) / (seg["xdut.lobp"] - seg["xdut.lobn"])
+    for name, value in zip(("lobuf_direct", "lobuf_lagged", "lobuf_bow"), lobuf_terms(lobuf[0], lobuf[MID_CODE], lobuf[CODES - 1])):
+        complex_parameters(p, name, value)
+
+    # combiner under the LO
+    gate_drive = lo["xdut.lop"] - lo["xdut.lon"]
+    complex_parameters(p, "combiner_lo_s1", lo["xdut.xcore.s1"] / gate_drive)
+    complex_parameters(p, "combiner_lo_s2", lo["xdut.xcore.s2"] / gate_drive)
+    small = [segments[f"rf_{RF_V:.4g}_{phase}"] for phase in RF_PHASES_DEG]
+    large = [segments[f"rf_{RF_LARGE_V:.4g}_{phase}"] for phase in RF_PHASES_DEG]
+    gains = {}
+    for node in ("xdut.xcore.s1", "xdut.xcore.s2"):
+        gains[node, "small"] = rf_gain([(seg["rf"], seg[node]) for seg in small], lo[node])
+        gains[node, "large"] = rf_gain([(seg["rf"], seg[node]) for seg in large], lo[node])
+    for side, node in (("s1", "xdut.xcore.s1"), ("s2", "xdut.xcore.s2")):
+        complex_parameters(p, f"combiner_rf_{side}", gains[node, "small"][0])
+        complex_parameters(p, f"combiner_rf_{side}_mirror", gains[node, "small"][1])
+    # compression of the RF in phase with the LO, the part that the detectors convert
+    ratio = np.mean([abs(sum(gains[node, "large"]) / sum(gains[node, "small"])) for node in ("xdut.xcore.s1", "xdut.xcore.s2")])
+    p["combiner_rf_compression_per_v2"] = float((1 - ratio) / (RF_LARGE_V ** 2 - RF_V ** 2))
+    desense = np.mean([abs(np.mean([seg[node] for seg in large]) / lo[node]) for node in ("xdut.xcore.s1", "xdut.xcore.s2")])
+    p["combiner_lo_desense_per_v2"] = float((1 - desense) / RF_LARGE_V ** 2)
+
+    # detector coupling and law
+    coupling = (lo[gate_a] / lo["xdut.xcore.s1"] + lo[gate_b] / lo["xdut.xcore.s2"]) / 2
+    complex_parameters(p, "detector_coupling", coupling)
+    envelopes, currents, pairs = [], [], []
+    for side, gate in (("a", gate_a), ("b", gate_b)):
+        for seg in [lo, *small, *large]:
+            envelopes.append(abs(seg[gate]))
+            currents.append(seg[side] - quiescent[side])
+        for group in (small, large):
+            for first, second in ((group[0], group[2]), (group[1], group[3])):
+                pairs.append((abs(first[gate]), first[side], abs(second[gate]), second[side]))
+    law = detector_law(envelopes, currents, pairs)
+    p["detector_k2"], p["detector_k3"], p["detector_k4"] = law
+
+    # offsets: detector quiescent mismatch, then the LO-on difference that the lo phasors leave unexplained
+    p["detector_offset_a"] = quiescent["a"] - quiescent["b"]
+    rect_a, rect_b = rectified(law, abs(lo[gate_a])), rectified(law, abs(lo[gate_b]))
+    measured = (lo["a"] - quiescent["a"]) - (lo["b"] - quiescent["b"])
+    p["detector_gain_mismatch"] = float(2 * (measured - (rect_a - rect_b)) / (rect_a + rect_b))
+
+    # difference amplifier, trim and noise
+    dc, pole, q, real_pole = amplifier_fit(channel["frequencies"], channel["response"])
+    p["amp_transimpedance_ohm"] = dc / 2
+    p["amp_pole_hz"], p["amp_q"], p["amp_real_pole_hz"] = pole, q, real_pole
+    p["amp_offset_v"] = channel["offset"] - p["amp_transimpedance_ohm"] * p["detector_offset_a"]
+    p["atrim_step_v"] = channel["atrim_step"]
+    p["noise_current_a_rthz"] = noise_current(channel["noise_frequencies"], channel["density"], dc / 2, pole, q, real_pole)
+
+    model_a, model_b = model_lo_gates(p, MID_CODE, LO_V)
+    delta = p["detector_gain_mismatch"]
+    p["offset_v"] = p["amp_transimpedance_ohm"] * ((1 + delta / 2) * rectified(law, abs(model_a))
+                                                   - (1 - delta / 2) * rectified(law, abs(model_b))
+                                                   + p["detector_offset_a"]) + p["amp_offset_v"]
+    checks = {
+        "lo_gate_a_mv": abs(lo[gate_a]) * 1e3, "lo_gate_b_mv": abs(lo[gate_b]) * 1e3,
+        "rf_gate_in_phase_mv": abs(coupling * sum(gains["xdut.xcore.s1", "small"])) * RF_V * 1e3,
+        "rf_gate_quadrature_mv": abs(coupling * (gains["xdut.xcore.s1", "small"][0] - gains["xdut.xcore.s1", "small"][1])) * RF_V * 1e3,
+        "lo_combiner_gates_mv": abs(gate_drive) / 2 * 1e3,
+        "rf_compression_db": 20 * math.log10(ratio),
+        "detector_fit_rms_ua": float(np.sqrt(np.mean((np.array(currents) - rectified(law, np.array(envelopes))) ** 2))) * 1e6,
+    }
+    return p, checks
+
+
+# model and transistor beat
+
+def build_model(folder, log):
+    """Verilator build of the model and its top, in its own folder of the run."""
+    start = time.time()
+    target = Path(folder) / "verilated"
+    # unoptimised C++ builds in 12 s against 18 s, and the model's runs stay short
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--Mdir", str(target),
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+               "--top-module", "model_top", "-o", "model", *map(str, MODEL_SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / "verilator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ExtractionError(f"the Verilator build failed, see {folder}/verilator.log")
+    log(f"verilator build: {time.time() - start:.1f} s wall")
+    return target / "model"
+
+
+def run_model(binary, parameters_path, *arguments):
+    result = subprocess.run([str(binary), f"+model_params={parameters_path}", *arguments], capture_output=True, text=True)
+    if result.returncode != 0 or "%Fatal" in result.stdout or "%Error" in result.stdout:
+        raise ExtractionError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return result.stdout
+
+
+def model_samples(output):
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("sample ")]
+    if len(rows) < 3:
+        raise ValueError("the model printed fewer than three samples")
+    values = np.array(rows, dtype=float)
+    return np.concatenate([[0.0], values[:, 0]]), np.concatenate([[values[0, 1]], values[:, 1]])
+
+
+def transistor_beat(spice, header, netlist, vdd, flo, folder, log):
+    import trim
+
+    start = time.process_time()
+    path = Path(folder) / "model_beat.sp"
+    path.write_text(channel_deck(header, netlist, trim.top_cell(ROOT / "circuits" / "sixport_i.spice"),
+                                 vdd, flo, LO_V, RF_V, flo + BEAT_HZ))
+    spice.command(f"source {path}")
+    spice.command("save v(outp) v(outn)")
+    step = 1 / (POINTS_PER_PERIOD * flo)
+    analysis(spice, f"tran {step:.6g} {BEAT_END_NS * 1e-9:.6g} 0 {step:.6g}")
+    times = np.array(spice.vector("time"))
+    values = np.array(spice.vector("v(outp)")) - np.array(spice.vector("v(outn)"))
+    spice.command("remcirc")
+    log(f"transistor beat: {time.process_time() - start:.1f} s")
+    return beat_amplitude(times, values)
+
+
+def dbm(amplitude):
+    """Available power of a 50 ohm source whose matched-pin amplitude is amplitude."""
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+
+
+def amplitude_at(power_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def compression_point(powers, gains_db, drop_db=1.0):
+    """Input power at which the gain has fallen drop_db below its value at the lowest power, interpolated in dB,
+    or None when it never falls that far."""
+    if len(powers) != len(gains_db) or len(powers) < 2 or not all(map(math.isfinite, [*powers, *gains_db])):
+        raise ValueError("the curve needs two or more finite points")
+    if any(high <= low for low, high in zip(powers, powers[1:])):
+        raise ValueError("the powers must rise")
+    target = gains_db[0] - drop_db
+    for (p0, g0), (p1, g1) in zip(zip(powers, gains_db), zip(powers[1:], gains_db[1:])):
+        if g0 > target >= g1:
+            return p0 + (p1 - p0) * (g0 - target) / (g0 - g1)
+    return None
+
+
+def beat_window(frequency, settle=BEAT_START_NS * 1e-9, least=100e-9):
+    """Start and end of a window of whole beat periods after settle, at least least long."""
+    if not frequency > 0:
+        raise ValueError("the beat frequency must be positive")
+    return settle, settle + math.ceil(least * frequency - 1e-9) / frequency
+
+
+def model_beat(binary, parameters_path, amplitude, offset_hz, noise=False):
+    start, end = beat_window(offset_hz)
+    times, values = model_samples(run_model(binary, parameters_path, "+mode=beat", f"+rf_amp={amplitude:.9g}",
+                                            f"+rf_offset_hz={offset_hz:.9g}", f"+lo_amp={LO_V}", f"+run_s={end + 1e-9:.9g}",
+                                            f"+model_noise={int(noise)}"))
+    return beat_amplitude(times, values, offset_hz, start, end)
+
+
+def curves(binary, parameters_path):
+    """The model's compression curve at a 10 MHz beat and its baseband output over the RF offset at -30 dBm."""
+    powers = list(range(-40, -4))
+    gains = [20 * math.log10(model_beat(binary, parameters_path, amplitude_at(power), BEAT_HZ) / amplitude_at(power))
+             for power in powers]
+    for power, gain in zip(powers, gains):
+        print(f"gain_at_{'m' if power < 0 else ''}{abs(power)}_dbm_db = {gain:.6g}")
+    point = compression_point(powers, gains)
+    print(f"p1db_dbm = {point:.6g}" if point is not None else "p1db_above_m5_dbm = 1")
+    for offset_mhz in (1, 2, 5, 10, 15, 20, 25, 30, 35, 40):
+        amplitude = model_beat(binary, parameters_path, RF_V, offset_mhz * 1e6)
+        print(f"amp_at_{offset_mhz}_mhz_mv = {amplitude * 1e3:.6g}")
+
+
+def settings():
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    except (KeyError, ValueError) as error:
+        raise ExtractionError(f"the sign-off settings are missing or unreadable: {error}")
+    return header, netlist, folder, vdd, corner
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--flo", type=float, default=2.4e9)
+    parser.add_argument("--params-only", metavar="PATH", help="write the parameter file to PATH and stop")
+    parser.add_argument("--curves", action="store_true", help="the model's compression and offset curves, no transistor beat")
+    arguments = parser.parse_args()
+
+    from ngspice import Ngspice
+
+    header, netlist, folder, vdd, corner = settings()
+    flo = float(os.environ.get("SIGNOFF_FLO", arguments.flo))
+    log_file = open(Path(folder) / "model.log", "w")
+
+    def log(text):
+        log_file.write(text + "\n")
+        log_file.flush()
+
+    spice = Ngspice(Path(folder) / "model_spice.log")
+    parameters, checks = extract(spice, header, netlist, vdd, flo, folder, log)
+    for name, value in checks.items():
+        log(f"{name} {value:.5g}")
+    run_name = f"corner {corner}, {vdd:g} V, flo {flo / 1e9:g} GHz"
+    parameters_path = Path(arguments.params_only or Path(folder) / "model.params")
+    write_parameters(parameters_path, parameters, f"generated by tools/model.py from block runs at {run_name}",
+                     ["the noise density is an estimate from .noise with the LO off, and the detectors are driven by the LO in operation"])
+    log(f"cpu after the parameters {time.process_time():.1f} s")
+    if arguments.params_only:
+        spice.close()
+        return
+
+    binary = build_model(folder, log)
+    if arguments.curves:
+        curves(binary, parameters_path)
+        spice.close()
+        return
+    # noise off, as in the transistor transient
+    model = model_beat(binary, parameters_path, RF_V, BEAT_HZ)
+    transistor = transistor_beat(spice, header, netlist, vdd, flo, folder, log)
+    log(f"cpu in all {time.process_time():.1f} s")
+    spice.close()
+    log_file.close()
+    print(f"amp_mv = {model * 1e3:.6g}")
+    print(f"transistor_mv = {transistor * 1e3:.6g}")
+    print(f"error_db = {error_db(model, transistor):.6g}")
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    try:
+        main()
+    except (ExtractionError, ValueError, RuntimeError) as error:
+        sys.exit(f"model: {error}")
