@@ -11,11 +11,14 @@ the two envelopes is proportional to A_RF A_LO cos(phi), which is the I output o
 without a multiplying mixer. The principle is described in S.-M. Moon and H. L. Lee, "Dual-Band Direct Conversion
 Receiver With Additive Mixing Architecture", IEEE Access, vol. 10, 2022, section II.B.
 
-Every figure on this page is from transistor-level simulation in ngspice, with the IHP SG13G2 models, at the
-corners below. The core (the combiner and both detectors) is drawn, and the channel's figures are simulated with its
-capacitance-only extraction and the other blocks as schematics with estimated wire loads. Block figures are from the
-schematic, and none is from the model, which is not built yet. The run that made each figure is named with its
-table.
+The IP also contains a serial trim register, which holds the phase and offset trim codes of both bands and drives
+the channel's trim pins, and a real-number SystemVerilog model of the channel for chip simulation.
+
+Every figure on this page is from simulation in ngspice with the IHP SG13G2 models at the corners below, unless it
+is marked as from the model. The core (the combiner and both detectors) is drawn, and the channel's figures are
+simulated with its capacitance-only extraction and the other blocks as schematics with estimated wire loads. Block
+figures are from the schematic. Figures from the model say so, and the model takes its parameters from the same
+netlists at each corner. The run that made each figure is named with its table.
 
 Operating conditions
 --------------------
@@ -374,6 +377,16 @@ characteristics).
 The phase trim is set before the offset trim, because it moves the LO amplitude slightly. The offset code is
 searched for each band, corner and mismatch sample.
 
+.. image:: phase_codes.png
+   :width: 80%
+
+.. image:: trim_staircase.png
+   :width: 80%
+
+The phase of every PTRIM code is from the phase testbench at typ (``make phase-codes``, ``runs/phase_codes.txt``), and
+the staircase from the trim testbench at typ, 2.4 GHz, for its first mismatch sample (``make staircase``,
+``runs/trim_staircase.txt``), both run on 2026-12-21.
+
 Trim register
 -------------
 
@@ -417,6 +430,62 @@ contains 69 flip-flops and is synthesised and routed by the kit's OpenROAD flow 
      - atrim_0p9
      - 64
      - ATRIM of the 0.9 GHz band
+
+Model
+-----
+
+``model/sixport_i.sv`` is a real-number complex-envelope model of the channel for chip simulation, in
+SystemVerilog, run in Verilator (and compiled by Icarus as well). It follows the blocks: the balun's two complex
+gains, lobuf's gain linear in PTRIM, the combiner's LO and RF gains to S1 and S2 under the LO with their compression,
+each detector's rectified current as a polynomial (k2 A^2 + k3 A^3 + k4 A^4) in the envelope A at its gate, the
+difference amplifier's transimpedance with a second-order section and a real pole, the ATRIM step, the offsets of
+the parts and the output noise. Every parameter is taken at each corner from large-signal block runs of the same
+netlists that the transistor testbenches simulate, with the LO at -10 dBm, because small-signal gains would put
+1.5 to 2.7 dB more LO on the detectors (design review R10). The noise density is taken from ``.noise`` of the
+channel with the LO off, so it is an estimate, because the detectors are driven by the LO in operation.
+
+.. list-table:: Ports of ``sixport_i_model``
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Type
+     - Description
+   * - clk
+     - logic
+     - each rising edge advances the model by ``time_step_s`` (0.25 ns)
+   * - rf_re, rf_im
+     - real
+     - RF complex envelope about the LO frequency, V peak at a matched pin (0.01 V is -30 dBm)
+   * - lo_amp
+     - real
+     - LO amplitude at a matched pin, V peak (0.1 V is -10 dBm), 0 with the LO off
+   * - ptrim, atrim
+     - logic [6:0]
+     - trim codes, as at the channel's pins
+   * - out_diff
+     - real
+     - OUTP - OUTN in V
+
+The parameters are read from the file named by ``+model_params=PATH``. ``tests/cases/model_typ_2p4.params`` holds
+those of the typical corner at 2.4 GHz. ``+model_seed=N`` seeds the noise and ``+model_noise=0`` turns it off.
+
+The model's agreement with the transistors and its stretch BPSK run are rows of the electrical characteristics.
+``make model-curves`` runs the model over records too long for the transistor testbenches, at typ and slow_hot in
+both bands (``runs/model-curves.txt``, 2026-12-21). The input 1 dB compression point is -10.6 dBm at 2.4 GHz and
+-11.5 dBm at 0.9 GHz at typ, and -12.6 and -11.9 dBm at slow_hot. The block runs that fit the combiner's and
+detectors' large-signal terms reach -17 dBm, so these points lie beyond the fitted range and are estimates. The
+baseband output falls with the RF offset through the amplifier's pole, from 23.2 mV at 1 MHz to 19.8 mV at 20 MHz
+and 9.4 mV at 40 MHz at typ and 2.4 GHz (12.5, 9.2 and 3.3 mV at slow_hot).
+
+.. image:: model_compression.png
+   :width: 80%
+
+.. image:: bpsk_eye.png
+   :width: 80%
+
+The eye is drawn by ``make plots`` from 400 bits of the model with the typical parameter file, its noise (seed 1)
+and the ATRIM code that cancels its own offset.
 
 Error budget
 ------------

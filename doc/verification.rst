@@ -79,6 +79,26 @@ Testbenches
        the start of the fast ramp until both outputs and the supply current stay within 2% of their final values. It is printed as failed
        unless both ramps end with the outputs within 0.05 VDD of VDD/2 and the channel drawing more than 3 mA.
      - startup
+   * - model
+     - ``tools/model.py``, one process a corner. Block runs of the same netlists give the model's parameters, the
+       model runs in Verilator, and the transistor beat at 2.4 GHz is run as in the beat testbench (see Model).
+     - model_agreement, and the own rows model_agreement_low and model_output
+   * - bpsk
+     - ``tools/bpsk.py``, the model's own parameter runs, then 10,000 bits of BPSK through the model with its noise
+       and its trimmed offset (see Model).
+     - bpsk_model (stretch)
+   * - logic
+     - ``tools/logic.py``, once for the corner typ. The self-checking testbench of the trim register around the
+       model in Verilator, and the reset test in Icarus (see Trim register).
+     - logic_bench, logic_reset
+   * - register_trim
+     - The trim register in d_cosim under Icarus drives the trim pins of the whole channel through 1 kohm, the LO
+       off. A second channel with static pins at the same code runs in the same transient (see Trim register).
+     - register_offset_error and register_pins (own rows)
+   * - flow
+     - ``tools/flow.py``, once for the corner typ. The trim register through the kit's OpenROAD flow (see Trim
+       register).
+     - flow_setup_slack, flow_hold_slack, flow_violations
    * - balun
      - Bias, balun and lobuf at -10 dBm. Return loss, output amplitudes and balance, and the smallest current of
        the common-gate device as a share of its mean.
@@ -152,12 +172,49 @@ the noise of seed 1. It prints ``errors`` and ``eye_mv``. ``make model-curves`` 
 -5 dBm with P1dB, and its output over the RF offset from 1 to 40 MHz, at typ and slow_hot in both bands, in
 ``runs/model-curves.txt``.
 
-Three planted faults check that the sign-off catches a designer's slip. Each is a patch in ``tests/faults`` that
+Trim register
+-------------
+
+``logic/trim_register.sv`` is checked by three testbenches. The self-checking testbench
+(``logic/trim_register_tb.sv``) runs in Verilator with the register's ptrim and atrim driving the channel model,
+whose parameters it reads from ``tests/cases/model_typ_2p4.params``. It writes and reads back seven word patterns
+with junk in the reserved bits, selects each band in turn and checks the pins after every change (design review R8),
+asserts reset in the middle of a word and between frames, sends frames of 31, 33 and 96 bits and empty frames,
+which must leave the word as it was, checks that sdo is 0 while csn is high, and checks the model's output offset
+with the LO on at reset and at 12 ATRIM codes against the offset and the ATRIM step of the parameter file. An offset
+must land within a quarter of the step, because a wrong code misses by a whole step. Every check that misses counts
+one failure, and the testbench prints one result line. The reset test (``logic/trim_register_reset.sv``) runs in
+Icarus, pulses rstn with every input at a known level, and counts the unknown bits of ptrim, atrim and sdo with csn
+high and low and at all 32 positions of the word. ``tools/logic.py`` builds and runs both, and fails on a build
+error, a non-zero exit or a missing, repeated or garbled result line.
+
+``benches/register_trim.sp`` runs the register compiled by ``make logic`` (``build/logic/trim_register.vvp``) in
+d_cosim under Icarus at every corner. adc bridges take the serial port from the deck's sources, and dac bridges with
+100 ps edges and levels of 0 V and VDD drive the 14 trim pins of the whole channel through 1 kohm. The deck loads a
+word that selects the 2.4 GHz band with ATRIM 80 and PTRIM 40 (the 0.9 GHz band holds ATRIM 20 and PTRIM 90), and
+compares the channel's output offset, with the LO off, with that of a second channel whose pins are driven by static
+sources at the same code. register_offset_error holds the difference within 0.5 mV, under half of the smallest ATRIM
+step, and register_pins counts the pins that stand more than half the supply from the static ones. With the LO off,
+PTRIM does not move the offset, so PTRIM is covered by register_pins alone.
+
+``flow/run.sh`` runs the kit's OpenROAD flow for ihp-sg13g2 from synthesis to the routed block, with the
+constraints in ``flow/trim_register.sdc``: sck at 25 MHz, csn as the load clock of two sck periods, a 5% derate,
+sdi and sdo timed against a host that samples on the rising sck edge, rstn timed for recovery and removal, and ptrim
+and atrim as static outputs with 20 fF each. The flow times its slow and fast Liberty corners (1.08 V, 125 C and
+1.32 V, -40 C) and repairs hold with a margin of 0.1 ns. ``tools/flow.py`` prints the worst setup and hold slack
+over both corners from ``flow/corner_slack.tcl``, which runs at the end of the flow on the routed block with both
+corners loaded, and the violations as the detailed router's DRC count plus the antenna check's nets. The flow's own
+``make lvs`` fails as installed and is not run, so the routed block has no LVS in this project. The extraction is
+the flow's one nominal RC corner.
+
+Four planted faults check that the sign-off catches a designer's slip. Each is a patch in ``tests/faults`` that
 signoff applies to a copy of the project. ``miller_caps_crossed`` takes the difference amplifier's Miller capacitors
 to the opposite outputs, and the loop testbench must fail stability_differential. ``source_strap_missing`` leaves
 the first source strip of every transistor unit in the core layout unstrapped, and LVS must fail.
-``feedback_resistor_half`` draws both feedback resistors of the difference amplifier at half their length, and the
-model testbench must fail model_output.
+``feedback_resistor_half`` draws both feedback resistors of the difference amplifier at half their length. The model
+takes its parameters from the same netlist and follows the fault, so model_agreement cannot catch it, and the model
+testbench must fail model_output. ``band_bit_swapped`` lets the band bit select the other band's pair of codes, and
+the logic testbench must fail logic_bench.
 
 A second configuration, ``signoff/crossings.toml``, holds the crossings of slow transistors with fast passives and
 of fast transistors with slow passives at 1.08 V and both temperature ends, and of fast transistors with fast
