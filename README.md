@@ -39,7 +39,22 @@ ring around all.
 | PTRIM0 to PTRIM6 | input | phase trim code, binary, CMOS levels, 64 is mid-range |
 | ATRIM0 to ATRIM6 | input | offset trim code, offset binary, CMOS levels, 64 is no correction, a higher code raises OUTP - OUTN |
 
-The trim codes are static. The testbenches drive them through 1 kohm.
+The trim codes are static. The testbenches drive them through 1 kohm, and in the finished IP the trim register
+(`logic/trim_register.sv`) drives them. It holds one PTRIM and one ATRIM for each band and a band bit that selects
+the pair, and is written over a serial port in frames of 32 bits (register map in `doc/datasheet.rst`).
+
+| Pin | Direction | Description |
+|---|---|---|
+| rstn | input | asynchronous reset, active low, sets every code to 64 and the band bit to 0 |
+| sck | input | serial clock, 25 MHz at most, sdi is taken on its rising edge |
+| csn | input | frame select, active low, a frame of 32 bits is loaded on its rising edge |
+| sdi | input | serial data in, most significant bit first |
+| sdo | output | the word held before the frame, most significant bit first, 0 while csn is high |
+| ptrim[6:0], atrim[6:0] | output | the codes of the selected band, to PTRIM0 to PTRIM6 and ATRIM0 to ATRIM6 |
+
+`model/sixport_i.sv` is a real-number complex-envelope model of the channel in SystemVerilog for chip simulation,
+run in Verilator. It takes its parameters at each corner from block runs of the same netlists, so its figures say
+that they are from the model.
 
 ## Results
 
@@ -100,7 +115,8 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 the specification over the corners and mismatch samples, and its last line is the verdict: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, `signoff/pending`. ngspice 45
 with libngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`), Magic and
-netgen, and Python 3 with pytest are needed as well.
+netgen, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and Python 3
+with NumPy and pytest are needed as well.
 
 On a fresh machine, install what the tests use and run them, including the layout and the whole sign-off of the three
 configurations:
