@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was written, by reading and hand calcul
 the plan alone. A second reading of the plan added the cases D1 and D2. The measured first cut and the plan for the
 corners were read again (cases S1 to S5), and the change of the detector that the offset called for was reviewed
 before it was built, by hand and with single-device runs (cases T1 to T3). Cases K1 to K3 were found while the
-corners were closed. Each finding is kept with its failing case,
+corners were closed, and L1 while the trim register was verified. Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
 2026-12-20), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-20), and the ripple and
@@ -74,7 +74,9 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - One trim word cannot serve both bands.
      - M
      - The trim register holds PTRIM and ATRIM for each band and a band bit.
-     - Not built yet. The trim register is on the pending list.
+     - The logic testbench writes words with distinct codes in both bands' fields, selects each band in turn and
+       checks the pins after every change (logic_bench in the sign-off run of commit CIRUN). The planted fault
+       band_bit_swapped is caught there.
    * - R9
      - The baseband bandwidth left its window at fast_cold with 3 kohm.
      - M
@@ -85,7 +87,7 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - A model fitted to small-signal gains puts 1.5 to 2.7 dB more LO at the detectors.
      - M
      - The model takes its parameters from block runs at -10 dBm LO.
-     - Not built yet. The model is on the pending list.
+     - The model testbench at every corner (model_agreement in the sign-off run of commit CIRUN).
    * - D1
      - The difference amplifier can latch at power-up with its inputs near 0.1 V and its outputs at a rail, while
        the start-up row checks only the bias.
@@ -113,10 +115,13 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - A fault planted in the drawn core's schematic moves no simulation, and model_agreement cannot catch a circuit
        fault that the model's parameters follow.
      - S
-     - The circuit fault is planted in the difference amplifier, which stays schematic, and the layout fault in the
-       layout script.
-     - The [[fault]] entries miller_caps_crossed (caught by the loop bench) and source_strap_missing (caught by
-       LVS) in the sign-off run of commit 887a2e3. The fault that must move a model figure comes with the model.
+     - The circuit faults are planted in the difference amplifier, which stays schematic, and the layout fault in
+       the layout script. The model testbench holds an own row on the model's baseband output at 2.4 GHz
+       (model_output, at least 10 mV), which a circuit fault that the model's parameters follow still moves.
+     - The [[fault]] entries miller_caps_crossed (caught by the loop testbench), source_strap_missing (caught by
+       LVS) and feedback_resistor_half (R_F at half its length, caught by model_output) in the sign-off run of
+       commit CIRUN. In a one-off model run of the faulted copy at slow_hot, model_output read 6.29 mV and the
+       model's error +0.05 dB.
    * - S3
      - The offset before trim was 0.69 to 0.77 of the beat at every corner, and 37.7 mV at fast_cold, because
        both come from M5. Area alone was expected to return too little.
@@ -176,3 +181,11 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - None yet. The case is on the pending list (trim_lo_settling), and the cure is a faster common-mode path at
        the amplifier inputs.
      - LO-on runs of one sample to 200 ns at slow_cold, kept in the failure notes.
+   * - L1
+     - A csn pulse with no sck edge toggled the register's frame flag back, so the next frame counted its bits on
+       from the last one. A 32-bit frame after it was dropped, and a 1-bit, an empty and a 31-bit frame loaded a
+       word.
+     - S
+     - The rising csn edge sets the frame flag to the opposite of the one that the shift side has seen, so every
+       frame restarts the count.
+     - Both sequences in the logic testbench (logic_bench in the sign-off run of commit CIRUN).
