@@ -89,6 +89,17 @@ module trim_register_tb;
     #(HALF_PERIOD_NS);
   endtask
 
+  // bits first down to last of an alternating pattern, with csn left as it is
+  task automatic clock_bits(input int first, input int last);
+    for (int index = first; index >= last; index--) begin
+      sdi = index[0];
+      #(HALF_PERIOD_NS);
+      sck = 1'b1;
+      #(HALF_PERIOD_NS);
+      sck = 1'b0;
+    end
+  endtask
+
   task automatic write_word(input word_t value, input string what);
     logic [MAX_FRAME_BITS-1:0] readback;
     frame(32, MAX_FRAME_BITS'(value), readback);
@@ -233,26 +244,14 @@ module trim_register_tb;
     // reset in the middle of a word, after which the rest of the frame is too short to load
     csn = 1'b0;
     #(HALF_PERIOD_NS);
-    for (int index = 31; index >= 16; index--) begin
-      sdi = index[0];
-      #(HALF_PERIOD_NS);
-      sck = 1'b1;
-      #(HALF_PERIOD_NS);
-      sck = 1'b0;
-    end
+    clock_bits(31, 16);
     rstn = 1'b0;
     #1;
     check(ptrim === MID_CODE && atrim === MID_CODE, $sformatf("reset asserted mid-word: ptrim %b atrim %b", ptrim, atrim));
     #(HALF_PERIOD_NS);
     rstn = 1'b1;
     held = RESET_WORD;
-    for (int index = 15; index >= 0; index--) begin
-      sdi = index[0];
-      #(HALF_PERIOD_NS);
-      sck = 1'b1;
-      #(HALF_PERIOD_NS);
-      sck = 1'b0;
-    end
+    clock_bits(15, 0);
     #(HALF_PERIOD_NS);
     csn = 1'b1;
     #(HALF_PERIOD_NS);

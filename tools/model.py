@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from trim import analysis, top_cell
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "sixport_i.sv", ROOT / "model" / "model_top.sv"]
 MID_CODE = 64
@@ -43,7 +45,6 @@ TIME_STEP_S = 0.25e-9
 AC_START_HZ = 1e6
 AC_STOP_HZ = 1e9
 FIT_STOP_HZ = 100e6
-FALLBACK = "transient op started"
 
 
 class ExtractionError(RuntimeError):
@@ -369,16 +370,6 @@ iac xdut.vga xdut.vgb dc 0 ac 1
 
 # simulations
 
-def analysis(spice, text):
-    """As in the trim testbench: no gmin stepping, and once more with it after a transient operating point."""
-    start = len(spice.lines)
-    spice.command("option gminsteps=0")
-    spice.command(text)
-    if any(FALLBACK in line.lower() for line in spice.lines[start:]):
-        spice.command("option gminsteps=1")
-        spice.command(text)
-
-
 def gate_nodes(netlist_text):
     if "xdeta_g" in netlist_text:
         return "xdut.xcore.xdeta_g", "xdut.xcore.xdetb_g"
@@ -446,9 +437,7 @@ def front_run(spice, plan, flo, gates, log):
 
 
 def extract(spice, header, netlist, vdd, flo, folder, log):
-    import trim
-
-    top = trim.top_cell(ROOT / "circuits" / "sixport_i.spice")
+    top = top_cell(ROOT / "circuits" / "sixport_i.spice")
     netlist_text = Path(netlist).read_text()
     gates = gate_nodes(netlist_text)
 
@@ -579,11 +568,9 @@ def model_samples(output):
 
 
 def transistor_beat(spice, header, netlist, vdd, flo, folder, log):
-    import trim
-
     start = time.process_time()
     path = Path(folder) / "model_beat.sp"
-    path.write_text(channel_deck(header, netlist, trim.top_cell(ROOT / "circuits" / "sixport_i.spice"),
+    path.write_text(channel_deck(header, netlist, top_cell(ROOT / "circuits" / "sixport_i.spice"),
                                  vdd, flo, LO_V, RF_V, flo + BEAT_HZ))
     spice.command(f"source {path}")
     spice.command("save v(outp) v(outn)")
