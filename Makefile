@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout logic flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves clean
+.PHONY: check layout logic flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves bpsk clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -111,6 +111,10 @@ model-params:
 # the model's compression curve and its output over the RF offset, both bands, typ and slow_hot
 model-curves:
 	$(call record,signoff sim $(CONFIG) model_curves --corner $(CURVE_CORNERS) --at flo=$(BANDS) -j $(MODEL_CORES) --out build/model-curves && for log in build/model-curves/spec/model_curves/*/command.log; do echo "$$log"; grep " = " $$log; done)
+
+# 10,000 bits of BPSK through the model at every corner, with its noise and its trimmed offset
+bpsk:
+	$(call record,signoff sim $(CONFIG) bpsk --corner $(LOCKED_CORNERS) -j $(MODEL_CORES))
 
 clean:
 	rm -rf build

@@ -123,7 +123,7 @@ configurations:
 
     bash .ci/run
 
-Build the core layout, and its picture in `doc/`:
+Build the core layout, and draw it and the datasheet's curves in `doc/` (this installs matplotlib):
 
     make layout
     make plots
@@ -132,7 +132,16 @@ Simulate the channel at the typical corner in both bands and print its main figu
 
     make typical
 
+Build the trim register for the mixed-signal testbench, and take it through the OpenROAD flow:
+
+    make logic
+    make flow
+
 The longer runs are make targets whose results are kept in `runs/`: `make blocks` (block testbenches at the four
 corners), `make corners`, `make crossings` (every block's shortest testbench at the crossings of transistors,
-passives, supply and temperature), `make mc` (200 mismatch samples of the trim testbench at typical) and
-`make offset-split` (the offset split into its parts, for the error budget). The reference manual is in `doc/`.
+passives, supply and temperature), `make mc` (200 mismatch samples of the trim testbench at typical),
+`make offset-split` (the offset split into its parts, for the error budget), `make model-curves` (the model's
+compression and its output over the RF offset), `make bpsk` (10,000 bits through the model at every corner), and
+`make baseband`, `make phase-codes` and `make staircase` (the datasheet's curves, drawn by `make plots`).
+`make model-params` writes the model's typical parameter file, `tests/cases/model_typ_2p4.params`. The reference
+manual is in `doc/`.
