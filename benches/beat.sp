@@ -33,14 +33,13 @@ meas tran beat_s integ bs from=30n to=130n
 let amp = 2/100n*sqrt(beat_c^2 + beat_s^2)*1000
 echo "amp_mv = $&amp"
 
-* lo ripple over 20 lo periods
-let tr = 20/flo
-let t0 = 130n - tr
+* lo ripple over the same whole beat period
+* a shorter window holds part of a beat period, whose slope then leaks into the f_LO component
 let rc = vd*cos(2*pi*flo*time)
 let rs = vd*sin(2*pi*flo*time)
-meas tran rip_c integ rc from=$&t0 to=130n
-meas tran rip_s integ rs from=$&t0 to=130n
-let ripple = 2/tr*sqrt(rip_c^2 + rip_s^2)*1000
+meas tran rip_c integ rc from=30n to=130n
+meas tran rip_s integ rs from=30n to=130n
+let ripple = 2/100n*sqrt(rip_c^2 + rip_s^2)*1000
 echo "ripple_mv = $&ripple"
 .endc
 .end
