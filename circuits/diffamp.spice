@@ -77,25 +77,17 @@ XCS4 SENSE VSS cap_cmim w=5.2u l=5.2u $ 40 fF
 * transimpedance
 XRF1 SUMA OUTP VSS rppd w=2u l=30.5u $ 4 k transimpedance
 XRF2 SUMB OUTN VSS rppd w=2u l=30.5u $ 4 k transimpedance
-XCF1 SUMA OUTP cap_cmim w=30u l=30u $ 1.35 pF, 29 MHz pole with r_f, lifted to leave room for the second filter section
-XCF2 SUMB OUTN cap_cmim w=30u l=30u $ 1.35 pF, 29 MHz pole with r_f, lifted to leave room for the second filter section
+XCF1 SUMA OUTP cap_cmim w=31.6u l=31.6u $ 1.5 pF, 27 MHz pole with r_f
+XCF2 SUMB OUTN cap_cmim w=31.6u l=31.6u $ 1.5 pF, 27 MHz pole with r_f
 
 * lo filter ahead of the virtual grounds
-* Two sections, because one section strong enough for the ripple took the bandwidth under 20 MHz at
-* slow_hot. The grounded capacitors keep 6 pF a side on the input common mode. With every capacitor
-* across the inputs the common mode stepped in a few ns when the lo was switched on, and the amplifier
-* answered with a larger differential transient.
 XCV1 INA VSS cap_cmim w=51.6u l=51.6u $ 4 pF at the pin
 XCV2 INB VSS cap_cmim w=51.6u l=51.6u $ 4 pF at the pin
-XCV3 INA INB cap_cmim w=36.5u l=36.5u $ 2 pF across, worth 4 pF a side for the antiphase lo current
-XRV1 INA middle_a VSS rppd w=4u l=2.1u $ 154 ohm, first section
-XRV2 INB middle_b VSS rppd w=4u l=2.1u $ 154 ohm, first section
-XCV4 middle_a middle_b cap_cmim w=51.6u l=51.6u $ 4 pF across, worth 8 pF a side
-XRV3 middle_a SUMA VSS rppd w=4u l=1.4u $ 108 ohm, the shorter section at the amplifier keeps the bandwidth
-XRV4 middle_b SUMB VSS rppd w=4u l=1.4u $ 108 ohm, the shorter section at the amplifier keeps the bandwidth
-XCV5 SUMA VSS cap_cmim w=36.5u l=36.5u $ 2 pF at the virtual ground
-XCV6 SUMB VSS cap_cmim w=36.5u l=36.5u $ 2 pF at the virtual ground
-XCV7 SUMA SUMB cap_cmim w=25.8u l=25.8u $ 1 pF across, worth 2 pF a side
+XCV3 INA INB cap_cmim w=51.6u l=51.6u $ 4 pF across, worth 8 pF a side for the antiphase lo current
+XRV1 INA SUMA VSS rppd w=4u l=2.8u $ 200 ohm, corner near 130 MHz with the pin capacitance
+XRV2 INB SUMB VSS rppd w=4u l=2.8u $ 200 ohm, corner near 130 MHz with the pin capacitance
+XCV4 SUMA VSS cap_cmim w=36.5u l=36.5u $ 2 pF at the virtual ground
+XCV5 SUMB VSS cap_cmim w=36.5u l=36.5u $ 2 pF at the virtual ground
 
 .ends diffamp_feedback
 

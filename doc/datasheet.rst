@@ -319,43 +319,43 @@ outputs at the virtual-ground level. Each cell gives typ, slow_hot, slow_cold an
      - Plan
    * - balun
      - Return loss
-     - 14.4, 15.5, 15.5, 12.5 dB
+     - 13.3, 16.1, 15.7, 11.3 dB
      - at least 10 dB
    * - balun
      - LO at the in-phase output
-     - 85.4, 73.1, 77.6, 90.5 mV
+     - 91.6, 98.2, 92.9, 74.7 mV
      - about 90 mV
    * - balun
      - Smallest common-gate current over the LO cycle, share of its mean
-     - 0.55, 0.48, 0.41, 0.59
-     - at least 0.5, missed at the slow corners
+     - 0.64, 0.62, 0.52, 0.66
+     - at least 0.5
    * - core
      - RF at the combiner node, -30 dBm, 0.9 GHz
-     - 8.4, 8.4, 8.0, 8.0 mV
+     - 8.6, 8.6, 8.2, 8.1 mV
      - 10 mV
    * - core
      - LO and RF at the detector gates, 0.9 GHz
-     - 194 and 20.3, 193 and 20.1, 216 and 21.1, 199 and 19.5 mV
+     - 187 and 20.1, 188 and 20.2, 213 and 21.2, 193 and 19.3 mV
      - 270 and 30 mV
    * - core
      - LO and RF at the detector gates, 2.4 GHz
-     - 148 and 18.3, 146 and 17.9, 158 and 18.3, 152 and 17.8 mV
+     - 144 and 18.1, 143 and 18.0, 158 and 18.5, 149 and 17.6 mV
      - 240 and 27 mV
    * - core
      - Smallest current of a combiner side over the LO cycle, share of its bias, worse band
-     - 0.71, 0.68, 0.60, 0.72
+     - 0.72, 0.69, 0.61, 0.73
      - at least 0.2
    * - core
      - Beat current of each detector, 0.9 GHz
-     - 5.12, 3.15, 6.10, 7.28 uA
+     - 5.01, 3.16, 6.18, 7.14 uA
      - 3.5 uA
    * - core
      - Beat current of each detector, 2.4 GHz
-     - 3.63, 2.20, 3.87, 5.30 uA
+     - 3.54, 2.19, 3.96, 5.19 uA
      - 3.0 uA
    * - core
      - DC current drawn from each virtual ground by the LO, 0.9 GHz
-     - 28.6, 16.6, 33.4, 45.2 uA
+     - 27.0, 15.9, 32.9, 43.5 uA
      -
 
 The phase testbench gives the LO that lobuf delivers at the combiner gates, and the loop testbench gives the
@@ -472,11 +472,11 @@ those of the typical corner at 2.4 GHz. ``+model_seed=N`` seeds the noise and ``
 
 The model's agreement with the transistors and its stretch BPSK run are rows of the electrical characteristics.
 ``make model-curves`` runs the model over records too long for the transistor testbenches, at typ and slow_hot in
-both bands (``runs/model-curves.txt``, 2026-12-21). The input 1 dB compression point is -10.6 dBm at 2.4 GHz and
--11.5 dBm at 0.9 GHz at typ, and -12.6 and -11.9 dBm at slow_hot. The block runs that fit the combiner's and
+both bands (``runs/model-curves.txt``, 2026-12-21). The input 1 dB compression point is -11.9 dBm at 2.4 GHz and
+-11.8 dBm at 0.9 GHz at typ, and -12.7 and -11.8 dBm at slow_hot. The block runs that fit the combiner's and
 detectors' large-signal terms reach -17 dBm, so these points lie beyond the fitted range and are estimates. The
-baseband output falls with the RF offset through the amplifier's pole, from 23.2 mV at 1 MHz to 19.8 mV at 20 MHz
-and 9.4 mV at 40 MHz at typ and 2.4 GHz (12.5, 9.2 and 3.3 mV at slow_hot).
+baseband output falls with the RF offset through the amplifier's pole, from 23.6 mV at 1 MHz to 20.1 mV at 20 MHz
+and 9.6 mV at 40 MHz at typ and 2.4 GHz (14.7, 10.8 and 3.9 mV at slow_hot).
 
 .. image:: model_compression.png
    :width: 80%

@@ -57,14 +57,14 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - A shunt rppd takes part of the 50 ohm match, so the common-gate device runs near 4.5 mS.
      - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance
        (0.55 and 0.28 dB at typical). An operating point of the balun with a 10 uA reference gives 4.8 mS for the
-       common-gate device. Its signal current is 45% of its
-       bias at typical, so slow_cold is still to be shown.
+       common-gate device. With the lower shunt and the balun's loads that follow the NMOS gm, the common-gate device
+       keeps at least 0.52 of its mean current at slow_cold (``runs/blocks.txt``, ``make blocks``, 2026-12-21).
    * - R6
      - The detectors' LO-frequency current gave 3 to 6 mV of differential ripple at the output.
      - M
      - About 6 pF at each virtual ground, with the loop compensated with it in place.
-     - The beat bench prints the ripple at f_LO. The loop bench includes the capacitors. Still open: the ripple
-       at 0.9 GHz is 1.1 mV at typical and 1.8 mV at fast_cold.
+     - The beat bench prints the ripple at f_LO over the whole beat period, under 1 mV at every corner
+       (``runs/baseband.txt``, ``make baseband``, 2026-12-21). The loop bench includes the capacitors.
    * - R7
      - ATRIM LSB window misstated.
      - M

@@ -164,7 +164,20 @@ The detectors' rectified current carries the LO frequency in antiphase, and the 
 filter inputs (XCV3) went from 1 pF to 4 pF, which brought the ripple to 0.82 mV at typical and 1.36 mV at
 fast_cold, with the loop's margins kept (loop bench, differential 82 to 91 degrees, common mode 54 to 65 degrees).
 A 300 ohm filter resistor as well gave 1.17 mV at fast_cold but took the baseband bandwidth to 18 MHz at slow_hot,
-under its 20 MHz, and was taken back. The budget is still missed at fast_cold and stays on the pending list.
+under its 20 MHz, and was taken back. Two RC sections (154 and 108 ohm, with C_F at 1.35 pF to hold the
+bandwidth) gave 0.89 mV at fast_cold as the beat testbench then printed it, but the trim testbench's staircase no
+longer settled to 50 uV within its 40 ns hold at slow_hot and fast_cold (0.053 and 0.062 mV), so that filter was not
+kept (``runs/diffamp_attempts.md``). A version with every filter capacitor across the inputs gave 1.03 mV and made
+the LO-on settling worse (see below). The figure itself was wrong, as the next note shows.
+
+Ripple figure held part of the beat
+-----------------------------------
+
+The beat testbench took the f_LO component over the last 20 LO periods, which hold no whole period of the 10 MHz
+beat. The slope of the beat (2.3 mV/ns at fast_cold and 0.9 GHz) then added up to about 0.8 mV to the figure. Over
+the whole beat period from 30 to 130 ns, which holds whole LO periods in both bands, the same runs read 0.57 mV at
+fast_cold for the one-section filter. The testbench now takes the ripple over that window, and the budget of 1 mV
+is met at every corner with the one-section filter (``runs/baseband.txt``).
 
 First core layout lost a quarter of the beat
 --------------------------------------------
@@ -283,9 +296,19 @@ nodes see the common mode only through R_F and about 6 pF of their own, which gi
 slow_cold and 0.9 GHz the offset of one sample read -3.09 mV at 50 ns, -2.70 mV at 100 ns and -2.85 mV at 200 ns. At
 2.4 GHz the same sample read -3.12 mV at 50 ns and -2.98 mV at 80 ns. The untrimmed and the trimmed runs carry
 nearly the same error, so the chosen code is off by it, and that sample's trimmed offset at 0.9 GHz is read about
-0.25 mV lower than it settles. Waiting 200 ns would make the LO-on runs four times as long. The cure belongs in the
-circuit (a faster common-mode path at the amplifier inputs, or detector loads that follow the rectified current),
-and the case is on the pending list.
+0.25 mV lower than it settles. Waiting 200 ns would make the LO-on runs four times as long, and the case is on
+the pending list.
+
+The amplifier is not the main source. With an ideal amplifier and an ideal servo on the input common mode, the same
+sample still read 0.13 mV off at 50 ns. The combiner's gate difference moves by about 0.2 mV between 20 and 100 ns
+through its gate bias network (XRP and XCP, some 15 ns), so the LO difference between S1 and S2 grows from 442 to
+666 uV, which the detectors rectify. At slow_cold the amplifier adds its own part, because with the LO on its
+inputs sit only 25 mV above the gates of the start-up devices XM3 and XM4, which then carry part of the input
+stage's current. A start-up level 73 mV lower removed that part, but the error at 50 ns stayed at 0.15 mV or more.
+Capacitors across the inputs in place of those to VSS settle the input common mode in a few ns, but the amplifier
+then answers with a larger differential transient (+0.63 mV at 50 ns). A two-section filter brought the worst error
+at 50 ns to +0.21 mV but slowed the trim staircase (``runs/diffamp_attempts.md``). The cure is a faster bias network
+at the combiner's gates, or a longer LO-on wait in the trim testbench.
 
 Phase testbench as one staircase
 --------------------------------
@@ -328,3 +351,26 @@ that the frame timing allows. The count registers then missed hold by 0.002 ns, 
 inverters that the clock tree placed under csn's own leaves, and the hold repair stopped at 0.001 ns. The frame
 timing keeps csn one sck period away from any rising sck edge, so a hold multicycle of one period from csn to sck
 states it. The hold slack is then 0.09 ns at the fast corner (the flow testbench run once on commit 32c47cd).
+
+Balun current set by its mirror's headroom
+------------------------------------------
+
+At 1.08 V the balun's replicas sit at 0.91 to 0.92 V, which left the PMOS mirror (9 um by 1 um) 0.16 V of drain
+headroom, so it ran in triode, and the 1 um by 1 um diode pulled its own gate down to 0.19 V at ss with fast passives
+and 85 C. The replica there got 41% of the highest bias current of all corners, and the balun gain fell to 0.57
+against 0.91 at fast_cold with the same passives. The baseband output at that crossing was 8.0 mV at 2.4 GHz. The
+mirror is now built of 4 um by 0.5 um units, and each balun load is an rppd beside a PMOS held on by its gate at VSS,
+whose output resistance follows the NMOS gm over the corners (about 360 ohm at typ, 600 ohm at the slow, hot corners
+and 210 ohm at fast_cold). A lower shunt (XRSH 15 um) lowers the swing at the pin, so the common-gate device keeps at
+least 0.52 of its mean current at slow_cold. With this balun alone the crossing read 10.07 mV and the locked rows
+held, with the baseband output at slow_hot 2.4 GHz rising from 12.0 to 14.0 mV (``runs/lo_path_attempts.md``, three
+attempts).
+
+LO window at the combiner gates
+-------------------------------
+
+The LO at the combiner gates is planned at 75 to 95 mV at every corner, band and PTRIM code. Within one corner, code
+127 at 2.4 GHz is 0.65 to 0.78 of code 0 at 0.9 GHz, while the window leaves 0.79, so no load or bias setting meets it.
+The RC lag costs 0.84 to 0.87 and code 0 loses 13 to 23% from 0.9 to 2.4 GHz, most of it in lobuf. The PMOS loads of
+the balun made that loss 3 to 5 points worse at slow_hot and slow_cold. The buffer and the balun need more bandwidth
+with the combiner gates as their load, and the budget stays on the pending list.

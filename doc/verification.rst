@@ -25,7 +25,7 @@ Testbenches
      - Rows
    * - beat
      - 130 ns transient of the whole channel with a 10 MHz beat. The beat is the Fourier component over the last
-       whole beat period, and the ripple at f_LO is taken over the last 20 LO periods.
+       whole beat period, and the ripple at f_LO over the same window, which holds whole LO periods in both bands.
      - baseband_output
    * - trim
      - ``tools/trim.py``, one ngspice process a sample. Every ATRIM code is stepped with the LO off as one staircase
