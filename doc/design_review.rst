@@ -8,8 +8,8 @@ before it was built, by hand and with single-device runs (cases T1 to T3). Cases
 corners were closed, and L1 while the trim register was verified. Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
-2026-12-20), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-20), and the ripple and
-baseband figures from the sign-off run of commit 5ce69fd kept in ``runs/signoff_first_cut.md``. The 7 mV of D1 is
+2026-12-21), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-21), and the first cut's
+ripple and baseband figures from the sign-off run of commit 5ce69fd kept in ``runs/signoff_first_cut.md``. The 7 mV of D1 is
 from a start-up testbench of the amplifier alone with XM3 and XM4 taken out, and the 4.8 mS of R5 from an operating
 point of the balun with an ideal 10 uA reference, both run once at typical.
 
@@ -100,8 +100,9 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - Slow transistors are never simulated with fast passives, which is the worst headroom case.
      - S
      - The crossings were run and found the difference amplifier settled with its outputs at 0.17 V at ss, 85 C and
-       fast passives. The CMFB sense and reference now sit at 0.65 VDD (see the failure notes). The outputs still
-       sit 15% above VDD/2 there, which stays on the pending list. The baseband output there is 10.0 mV at 2.4 GHz.
+       fast passives. The CMFB sense and reference now sit at 0.65 VDD (see the failure notes), and the output
+       common mode there is 2.2% from VDD/2. The baseband output there is 10.07 mV at 2.4 GHz with the core
+       extracted, since the balun's loads follow the NMOS gm (failure notes).
      - ``make crossings``, recorded in ``runs/crossings.txt``.
    * - S1
      - The first cut took 231 CPU minutes, so the benches still to come would take CI near 40 minutes.
