@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # a long run's output, with a first line naming the target and the day, kept in runs/
 record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout logic flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves bpsk clean
+.PHONY: check layout logic model flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves bpsk clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -31,12 +31,20 @@ build/logic/trim_register.vvp: logic/trim_register.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# the channel model and its top for the model and bpsk testbenches, built once for every run that uses it;
+# unoptimised C++ builds in 12 s against 18 s, and the model's runs stay short
+model: build/model/model
+
+build/model/model: model/sixport_i.sv model/model_top.sv
+	verilator --binary --timing -j 1 -Wno-fatal --Mdir build/model -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+	  --top-module model_top -o model $^
+
 # the trim register through the OpenROAD flow, routed
 flow:
 	flow/run.sh build/flow
 
 # the datasheet's pictures, from the layout and the records in runs/
-plots: layout
+plots: layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.9
 	$(PYTHON_EXE) layout/plot.py
 	$(PYTHON) tools/plots.py
@@ -46,7 +54,7 @@ test:
 
 # every configuration at once, so that the short ones use the cores that the long one leaves idle at its start;
 # each prints when all have run, and a failing or missing one fails the target
-signoff: logic
+signoff: logic model
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/logs/$$name.status; \

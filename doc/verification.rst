@@ -153,9 +153,9 @@ written by ``make model-params``.
      - balun, lobuf, combiner and detector-gate gains under the LO, the detector law fitted to the currents at the
        measured gate envelopes (the slope weighted from opposite phases), quiescent and LO-on detector currents
      - 15 to 16
-   * - Verilator build of the model and ``model/model_top.sv``
+   * - Verilator build of the model and ``model/model_top.sv``, once for every sign-off run by ``make model``
      - none
-     - 12 (wall)
+     - 12 (wall), outside the testbench
    * - transistor beat as in ``benches/beat.sp``, 130 ns at 14 points a LO period
      - none
      - 39

@@ -18,6 +18,7 @@ from trim import analysis, top_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "sixport_i.sv", ROOT / "model" / "model_top.sv"]
+MODEL_BINARY = ROOT / "build" / "model" / "model"
 MID_CODE = 64
 CODES = 128
 BITS = 7
@@ -536,20 +537,14 @@ def fit(channel, segments, quiescent, gates, flo):
 
 # model and transistor beat
 
-def build_model(folder, log):
-    """Verilator build of the model and its top, in its own folder of the run."""
-    start = time.time()
-    target = Path(folder) / "verilated"
-    # unoptimised C++ builds in 12 s against 18 s, and the model's runs stay short
-    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--Mdir", str(target),
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
-               "--top-module", "model_top", "-o", "model", *map(str, MODEL_SOURCES)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (Path(folder) / "verilator.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ExtractionError(f"the Verilator build failed, see {folder}/verilator.log")
-    log(f"verilator build: {time.time() - start:.1f} s wall")
-    return target / "model"
+def built_model():
+    """The Verilator build of the model and its top that make model leaves in build/model. It is built once for a
+    sign-off run, because each build costs about 12 s. A fault planted in the model's sources must therefore name
+    make model as its build."""
+    binary = MODEL_BINARY
+    if not binary.is_file():
+        raise ExtractionError(f"{binary} is missing, run make model")
+    return binary
 
 
 def run_model(binary, parameters_path, *arguments):
@@ -675,7 +670,7 @@ def main():
         spice.close()
         return
 
-    binary = build_model(folder, log)
+    binary = built_model()
     if arguments.curves:
         curves(binary, parameters_path)
         spice.close()

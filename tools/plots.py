@@ -131,11 +131,9 @@ def eye():
     import bpsk
     import model
 
-    folder = ROOT / "build" / "plots"
-    folder.mkdir(parents=True, exist_ok=True)
     parameters_path = ROOT / "tests" / "cases" / "model_typ_2p4.params"
     parameters = model.read_parameters(parameters_path)
-    binary = model.build_model(folder, lambda text: None)
+    binary = model.built_model()
 
     code = bpsk.trim_code(parameters["offset_v"], parameters["atrim_step_v"])
     common = [f"+atrim={code}", f"+lo_amp={model.LO_V}", "+model_noise=0", f"+run_s={bpsk.ALIGN_S}", "+mode=beat"]
