@@ -374,3 +374,30 @@ The LO at the combiner gates is planned at 75 to 95 mV at every corner, band and
 The RC lag costs 0.84 to 0.87 and code 0 loses 13 to 23% from 0.9 to 2.4 GHz, most of it in lobuf. The PMOS loads of
 the balun made that loss 3 to 5 points worse at slow_hot and slow_cold. The buffer and the balun need more bandwidth
 with the combiner gates as their load, and the budget stays on the pending list.
+
+Model high with one complex RF gain
+-----------------------------------
+
+The first model gave the combiner one complex RF gain to each drain and read 0.57 dB above the transistors at typ.
+Under the LO, RF in phase with the LO is compressed by it and RF in quadrature is not, so the combiner's RF gain now
+has a direct part and a part mirrored about the LO phase, both taken from block runs with coherent RF at 0, 90, 180
+and 270 degrees. With the amplifier fitted as a second-order section and a real pole, the error fell to +0.26 dB.
+The block phasors were first read by resampling the waves at 14 points a LO period, which lost 1.7% of amplitude.
+They are now read on the simulator's own points, which left +0.18 dB at typ.
+
+BPSK bits decided before they reached the output
+------------------------------------------------
+
+The first stretch run through the model decided each bit at the centre of its transmitted interval and counted 667
+errors in 10,000 bits at slow_hot and 11 at slow_cold, with none at typ and fast_cold. The amplifier delays each bit
+by 7 to 12 ns over the corners, about a third to a half of a bit at 40 Mb/s. Each bit is now decided at its centre as
+it reaches the output, after the amplifier's low-frequency group delay from the model's own parameters, and no bit
+is in error at any corner.
+
+Model testbench interfaces
+--------------------------
+
+Icarus refuses functions with output arguments and a case statement on strings, so the model uses tasks and a table
+of names. Verilator's $sscanf returns -1 when the line ends inside a conversion, so a third word on a parameter line
+is looked for apart. ngspice's ``.noise`` stopped with "no data saved" after a ``save`` command, so the model
+testbench runs it after ``delete all``.

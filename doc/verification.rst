@@ -82,7 +82,11 @@ Testbenches
    * - model
      - ``tools/model.py``, one process a corner. Block runs of the same netlists give the model's parameters, the
        model runs in Verilator, and the transistor beat at 2.4 GHz is run as in the beat testbench (see Model).
-     - model_agreement, and the own rows model_agreement_low and model_output
+     - model_agreement, and the own row model_agreement_low
+   * - model_output
+     - ``tools/model.py --model-only``, the same block runs and the model's own beat at 2.4 GHz, without the
+       transistor beat, so that the fault it must catch reruns no transistor simulation.
+     - model_output (own row)
    * - bpsk
      - ``tools/bpsk.py``, the model's own parameter runs, then 10,000 bits of BPSK through the model with its noise
        and its trimmed offset (see Model).
@@ -164,12 +168,13 @@ Each phasor is read over the whole LO periods in the last 2 ns of its segment, o
 model's beat (noise off, as in the transient) and the transistor beat are read over the same 100 ns of whole beat
 periods. The testbench prints ``amp_mv``, ``transistor_mv`` and ``error_db``, the model against the transistors in
 dB with its sign. The locked row model_agreement holds it at 1 dB or less, and the own row model_agreement_low at -1
-dB or more, so the bench lists ``error_db`` as printed. The own row model_output holds the model's output at 10 mV
-or more, because a circuit fault moves the model's parameters and the transistors together. ``tools/bpsk.py``
-makes its own parameter runs, sets the ATRIM code that cancels the model's own offset, aligns the carrier by two
-noiseless runs at 0 and 90 degrees, and decides 10,000 PRBS15 bits at 40 Mb/s and -30 dBm at their centres, with
-the noise of seed 1. It prints ``errors`` and ``eye_mv``. ``make model-curves`` records the model's gain from -40 to
--5 dBm with P1dB, and its output over the RF offset from 1 to 40 MHz, at typ and slow_hot in both bands, in
+dB or more, so the bench lists ``error_db`` as printed. The own row model_output, in a testbench of its own
+(``--model-only``), holds the model's output at 10 mV or more, because a circuit fault moves the model's parameters
+and the transistors together. ``tools/bpsk.py`` makes its own parameter runs, sets the ATRIM code that cancels the
+model's own offset, aligns the carrier by two noiseless runs at 0 and 90 degrees, and decides 10,000 PRBS15 bits at
+40 Mb/s and -30 dBm at the centre of each bit as it reaches the output (after the amplifier's group delay, 7 to
+12 ns), with the noise of seed 1. It prints ``errors`` and ``eye_mv``. ``make model-curves`` records the model's gain
+from -40 to -5 dBm with P1dB, and its output over the RF offset from 1 to 40 MHz, at typ and slow_hot in both bands, in
 ``runs/model-curves.txt``.
 
 Trim register

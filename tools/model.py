@@ -645,6 +645,7 @@ def main():
     parser.add_argument("--flo", type=float, default=2.4e9)
     parser.add_argument("--params-only", metavar="PATH", help="write the parameter file to PATH and stop")
     parser.add_argument("--curves", action="store_true", help="the model's compression and offset curves, no transistor beat")
+    parser.add_argument("--model-only", action="store_true", help="the model's own beat, no transistor beat")
     arguments = parser.parse_args()
 
     from ngspice import Ngspice
@@ -677,6 +678,11 @@ def main():
         return
     # noise off, as in the transistor transient
     model = model_beat(binary, parameters_path, RF_V, BEAT_HZ)
+    if arguments.model_only:
+        spice.close()
+        log_file.close()
+        print(f"amp_mv = {model * 1e3:.6g}")
+        return
     transistor = transistor_beat(spice, header, netlist, vdd, flo, folder, log)
     log(f"cpu in all {time.process_time():.1f} s")
     spice.close()

@@ -58,56 +58,64 @@ that they are from the model.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 887a2e3 on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
+Every figure below is from the sign-off run of commit CIRUN on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
 cores), whose tables are kept in `runs/signoff_corners.md`. Every testbench that contains the core simulates its
 capacitance-only extraction with the other blocks as schematics ("extracted core" below). The loop testbench holds
-the bias block and the difference amplifier alone, so its rows are from the schematic. Typical is the worse band at
-the typical corner. Worst is over the corners typ, slow_hot, slow_cold and fast_cold, and for the mismatch rows over
-their samples (20 for the offset and trim rows, whose figure is the mean plus or minus 3 sigma). The compression
-testbench stops at -17 dBm, so its figure is a lower bound. output_common_mode, isolation_mismatch and
-phase_carry_step are rows of the project's own, and core_beat is the row of `signoff/core.toml`.
+the bias block and the difference amplifier alone, so its rows are from the schematic. The model's rows compare or
+read the SystemVerilog model, whose parameters come from block runs of the same netlists at each corner ("model"),
+the logic rows are from the register's RTL, and the flow rows from the routed register. Typical is the worse band
+at the typical corner. Worst is over the corners typ, slow_hot, slow_cold and fast_cold, and for the mismatch rows
+over their samples (20 for the offset and trim rows, whose figure is the mean plus or minus 3 sigma). The
+compression testbench stops at -17 dBm, so its figure is a lower bound. output_common_mode, isolation_mismatch,
+phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are rows of the
+project's own, and core_beat is the row of `signoff/core.toml`.
 
 | Row | Limit | Typical | Worst | Status | From |
 |---|---|---|---|---|---|
-| baseband_output | at least 10 mV | 22.3 | 12.0 at slow_hot 2.4 GHz | met | extracted core |
-| isolation | at least 30 dB | 60.5 | 56.3 at fast_cold 2.4 GHz | met | extracted core |
+| baseband_output | at least 10 mV | 22.6 | 14.0 at slow_hot 2.4 GHz | met | extracted core |
+| isolation | at least 30 dB | 58.8 | 58.8 at typ 2.4 GHz | met | extracted core |
 | compression | at least -22 dBm | -17.0 (lower bound) | -17.0 (lower bound) | met | extracted core |
-| supply_current | at most 15 mA | 10.4 | 10.4 at typ 2.4 GHz | met | extracted core |
-| offset_untrimmed | -25 to 25 mV | -12.5 to 10.3 (0.9 GHz) | -16.1 to 14.4 at fast_cold 0.9 GHz | met | extracted core |
-| offset_trimmed | -2 to 2 mV | -0.78 to 1.08 (2.4 GHz) | -1.02 to 1.12 at fast_cold 0.9 GHz | met | extracted core |
-| trim_range | at least 30 mV | 70.5 | 47.7 at slow_cold 0.9 GHz sample 20 | met | extracted core |
-| trim_step | at most 3 mV | 1.41 | 1.43 at fast_cold 0.9 GHz sample 2 | met | extracted core |
-| phase_range | at least 6 deg | 12.35 | 10.6 at fast_cold | met | extracted core |
-| phase_step | at most 0.5 deg | 0.257 | 0.296 at slow_hot | met | extracted core |
-| function_typical | at least 5 mV | 45.3 | 45.3 at typ 2.4 GHz | met | extracted core |
-| function | at least 5 mV | 45.3 | 22.7 at slow_hot 2.4 GHz | met | extracted core |
+| supply_current | at most 15 mA | 10.7 | 10.7 at typ 2.4 GHz | met | extracted core |
+| offset_untrimmed | -25 to 25 mV | -9.8 to 10.7 (0.9 GHz) | -11.2 to 12.8 at fast_cold 0.9 GHz | met | extracted core |
+| offset_trimmed | -2 to 2 mV | -1.20 to 1.23 (2.4 GHz) | -1.20 to 1.23 at typ 2.4 GHz | met | extracted core |
+| trim_range | at least 30 mV | 69.7 | 46.9 at slow_cold 0.9 GHz sample 20 | met | extracted core |
+| trim_step | at most 3 mV | 1.54 | 1.63 at fast_cold 0.9 GHz sample 2 | met | extracted core |
+| phase_range | at least 6 deg | 12.32 | 10.6 at fast_cold | met | extracted core |
+| phase_step | at most 0.5 deg | 0.255 | 0.289 at slow_hot | met | extracted core |
+| function_typical | at least 5 mV | 45.9 | 45.9 at typ 2.4 GHz | met | extracted core |
+| function | at least 5 mV | 45.9 | 26.5 at slow_hot 2.4 GHz | met | extracted core |
 | stability_differential | at least 50 deg | 89.4 | 81.1 at slow_cold | met | schematic |
 | stability_common_mode | at least 45 deg | 54.7 | 49.1 at fast_cold | met | schematic |
-| startup | at most 5 us | 0.992 | 1.12 at slow_cold | met | extracted core |
-| model_agreement | at most 1 dB |  |  | not built, pending |  |
-| logic_bench | at most 0 |  |  | not built, pending |  |
-| logic_reset | at most 0 |  |  | not built, pending |  |
-| flow_setup_slack | at least 0 ns |  |  | not built, pending |  |
-| flow_hold_slack | at least 0 ns |  |  | not built, pending |  |
-| flow_violations | at most 0 |  |  | not built, pending |  |
-| offset_drift (stretch) | at most 20 uV/C | 31.8 (5 samples) | 31.8 at typ sample 5 | missed, pending | extracted core |
-| bpsk_model (stretch) | at most 0 |  |  | not built, pending |  |
+| startup | at most 5 us | 0.988 | 1.12 at slow_cold | met | extracted core |
+| model_agreement | at most 1 dB | +0.22 | +0.22 at typ (+0.08 to +0.22) | met | model against extracted core |
+| logic_bench | at most 0 | 0 of 167 checks | 0 | met | RTL and model |
+| logic_reset | at most 0 | 0 of 61 bits | 0 | met | RTL |
+| flow_setup_slack | at least 0 ns | 22.7 | 22.7 over slow and fast | met | routed register |
+| flow_hold_slack | at least 0 ns | 0.094 | 0.094 at fast | met | routed register |
+| flow_violations | at most 0 | 0 | 0 | met | routed register |
+| offset_drift (stretch) | at most 20 uV/C | 22.9 (5 samples) | 22.9 at typ sample 1 | missed, pending | extracted core |
+| bpsk_model (stretch) | at most 0 | 0 | 0 at every corner | met | model |
 | output_common_mode | -10 to 10 % | -0.77 | -1.53 at slow_cold | met | schematic |
-| isolation_mismatch | at least 30 dB | 48.5 | 48.5 at typ 0.9 GHz sample 11 | met | extracted core |
-| phase_carry_step | at most 0.5 deg | 0.378 | 0.378 at typ sample 3 | met | extracted core |
+| isolation_mismatch | at least 30 dB | 49.0 | 49.0 at typ 0.9 GHz sample 12 | met | extracted core |
+| phase_carry_step | at most 0.5 deg | 0.372 | 0.372 at typ sample 4 | met | extracted core |
+| register_offset_error | -0.5 to 0.5 mV | 0.0001 | 0.0015 at slow_cold | met | extracted core and RTL |
+| register_pins | at most 0 | 0 | 0 | met | extracted core and RTL |
+| model_output | at least 10 mV | 23.2 | 14.2 at slow_hot | met | model |
+| model_agreement_low | at least -1 dB | +0.22 | +0.08 at slow_cold | met | model against extracted core |
 | core_beat | at least 1.5 uA | 2.96 | 1.80 at slow_hot | met | extracted core |
 
-The trim testbench reads the LO-on offsets 40 to 50 ns after the LO is switched on, while the amplifier's input
-common mode is still settling. That read the trimmed offset of one slow_cold sample about 0.25 mV lower than it
-settles (one-off runs of that sample to 200 ns, in `doc/failures.rst`), and the case is on the pending list.
+The trim testbench reads the LO-on offsets 40 to 50 ns after the LO is switched on, while the combiner's gate bias
+and the amplifier's input common mode are still settling. That read the trimmed offset of one slow_cold sample about
+0.25 mV lower than it settles (one-off runs of that sample to 200 ns, in `doc/failures.rst`), and the case is on the
+pending list.
 
 `signoff/crossings.toml` keeps the cases that failed once at the crossings of transistors, passives, supply and
 temperature (`make crossings`, `runs/crossings.txt`). The baseband output at ss, 85 C and 1.08 V with fast passives
-is 8.0 mV at 2.4 GHz, under its 10 mV, and is on the pending list. The output common mode and start-up at the two hot
-crossings at 1.08 V pass since the CMFB was mended. `signoff/core.toml` signs the drawn core off with SIGNOFF PASS,
-and the other two configurations end SIGNOFF OPEN, with every item that fails on `signoff/pending`. That list also
-holds the parts not built yet (the model, the trim register and its flow, and the faults and stretch run that come
-with them) and the block budgets still missed.
+is 10.07 mV at 2.4 GHz since the balun was mended, the least margin of any crossing. The output common mode and
+start-up at the two hot crossings at 1.08 V pass since the CMFB was mended. All three configurations,
+`signoff/sixport_i.toml`, `signoff/core.toml` and `signoff/crossings.toml`, end SIGNOFF PASS. The pending list holds
+only rows of the project's own: the LO window at the combiner gates, the stretch row offset_drift, the LO-on
+settling of the trim testbench and the CPU time of two testbenches, each with its reason.
 
 ## Use
 
