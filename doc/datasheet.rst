@@ -113,13 +113,16 @@ Pins
 Electrical characteristics
 --------------------------
 
-The rows below are from the sign-off run of commit 887a2e3 on 2026-12-21, kept in ``runs/signoff_corners.md``.
+The rows below are from the sign-off run of commit c0e215b on 2026-12-21, kept in ``runs/signoff_corners.md``.
 Every testbench that contains the core simulates its capacitance-only extraction ("extracted core"), and the loop
-testbench holds only the bias block and the difference amplifier ("schematic"). Typical is the worse band at the
-typical corner, and worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch
-samples at every corner, and the offset figures are the mean plus or minus 3 sigma. The compression figure is a lower
-bound, because the testbench stops at -17 dBm. output_common_mode, isolation_mismatch and phase_carry_step are rows
-of the project's own, and core_beat is the row of ``signoff/core.toml`` on the core alone.
+testbench holds only the bias block and the difference amplifier ("schematic"). Rows marked "model" are from the
+SystemVerilog model with its parameters from block runs of the same netlists at each corner, and the logic and flow
+rows are from the trim register's RTL and its routed block. Typical is the worse band at the typical corner, and
+worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch samples at every
+corner, and the offset figures are the mean plus or minus 3 sigma. The compression figure is a lower bound, because
+the testbench stops at -17 dBm (the model puts the 1 dB point near -12 dBm, see Model). output_common_mode,
+isolation_mismatch, phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are
+rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on the core alone.
 
 .. list-table::
    :header-rows: 1
@@ -133,14 +136,14 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - From
    * - baseband_output
      - at least 10 mV
-     - 22.3
-     - 12.0 at slow_hot 2.4 GHz
+     - 22.6
+     - 14.0 at slow_hot 2.4 GHz
      - met
      - extracted core
    * - isolation
      - at least 30 dB
-     - 60.5
-     - 56.3 at fast_cold 2.4 GHz
+     - 58.8
+     - 58.8 at typ 2.4 GHz
      - met
      - extracted core
    * - compression
@@ -151,56 +154,56 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - extracted core
    * - supply_current
      - at most 15 mA
-     - 10.4
-     - 10.4 at typ 2.4 GHz
+     - 10.7
+     - 10.7 at typ 2.4 GHz
      - met
      - extracted core
    * - offset_untrimmed
      - -25 to 25 mV
-     - -12.5 to 10.3 (0.9 GHz)
-     - -16.1 to 14.4 at fast_cold 0.9 GHz
+     - -9.8 to 10.7 (0.9 GHz)
+     - -11.2 to 12.8 at fast_cold 0.9 GHz
      - met
      - extracted core
    * - offset_trimmed
      - -2 to 2 mV
-     - -0.78 to 1.08 (2.4 GHz)
-     - -1.02 to 1.12 at fast_cold 0.9 GHz
+     - -1.20 to 1.23 (2.4 GHz)
+     - -1.20 to 1.23 at typ 2.4 GHz
      - met
      - extracted core
    * - trim_range
      - at least 30 mV
-     - 70.5
-     - 47.7 at slow_cold 0.9 GHz sample 20
+     - 69.7
+     - 46.9 at slow_cold 0.9 GHz sample 20
      - met
      - extracted core
    * - trim_step
      - at most 3 mV
-     - 1.41
-     - 1.43 at fast_cold 0.9 GHz sample 2
+     - 1.54
+     - 1.63 at fast_cold 0.9 GHz sample 2
      - met
      - extracted core
    * - phase_range
      - at least 6 deg
-     - 12.35
+     - 12.32
      - 10.6 at fast_cold
      - met
      - extracted core
    * - phase_step
      - at most 0.5 deg
-     - 0.257
-     - 0.296 at slow_hot
+     - 0.255
+     - 0.289 at slow_hot
      - met
      - extracted core
    * - function_typical
      - at least 5 mV
-     - 45.3
-     - 45.3 at typ 2.4 GHz
+     - 45.9
+     - 45.9 at typ 2.4 GHz
      - met
      - extracted core
    * - function
      - at least 5 mV
-     - 45.3
-     - 22.7 at slow_hot 2.4 GHz
+     - 45.9
+     - 26.5 at slow_hot 2.4 GHz
      - met
      - extracted core
    * - stability_differential
@@ -217,58 +220,58 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - schematic
    * - startup
      - at most 5 us
-     - 0.992
+     - 0.988
      - 1.12 at slow_cold
      - met
      - extracted core
    * - model_agreement
      - at most 1 dB
-     - -
-     - -
-     - not built, pending
-     - -
+     - +0.22
+     - +0.22 at typ (+0.08 to +0.22)
+     - met
+     - model against extracted core
    * - logic_bench
      - at most 0
-     - -
-     - -
-     - not built, pending
-     - -
+     - 0 of 167 checks
+     - 0
+     - met
+     - RTL and model
    * - logic_reset
      - at most 0
-     - -
-     - -
-     - not built, pending
-     - -
+     - 0 of 61 bits
+     - 0
+     - met
+     - RTL
    * - flow_setup_slack
      - at least 0 ns
-     - -
-     - -
-     - not built, pending
-     - -
+     - 22.7
+     - 22.7 over slow and fast
+     - met
+     - routed register
    * - flow_hold_slack
      - at least 0 ns
-     - -
-     - -
-     - not built, pending
-     - -
+     - 0.094
+     - 0.094 at fast
+     - met
+     - routed register
    * - flow_violations
      - at most 0
-     - -
-     - -
-     - not built, pending
-     - -
+     - 0
+     - 0
+     - met
+     - routed register
    * - offset_drift (stretch)
      - at most 20 uV/C
-     - 31.8 (5 samples)
-     - 31.8 at typ sample 5
+     - 22.9 (5 samples)
+     - 22.9 at typ sample 1
      - missed, pending
      - extracted core
    * - bpsk_model (stretch)
      - at most 0
-     - -
-     - -
-     - not built, pending
-     - -
+     - 0
+     - 0 at every corner
+     - met
+     - model
    * - output_common_mode
      - -10 to 10 %
      - -0.77
@@ -277,16 +280,40 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - schematic
    * - isolation_mismatch
      - at least 30 dB
-     - 48.5
-     - 48.5 at typ 0.9 GHz sample 11
+     - 49.0
+     - 49.0 at typ 0.9 GHz sample 12
      - met
      - extracted core
    * - phase_carry_step
      - at most 0.5 deg
-     - 0.378
-     - 0.378 at typ sample 3
+     - 0.372
+     - 0.372 at typ sample 4
      - met
      - extracted core
+   * - register_offset_error
+     - -0.5 to 0.5 mV
+     - 0.0001
+     - 0.0015 at slow_cold
+     - met
+     - extracted core and RTL
+   * - register_pins
+     - at most 0
+     - 0
+     - 0
+     - met
+     - extracted core and RTL
+   * - model_output
+     - at least 10 mV
+     - 23.2
+     - 14.2 at slow_hot
+     - met
+     - model
+   * - model_agreement_low
+     - at least -1 dB
+     - +0.22
+     - +0.08 at slow_cold
+     - met
+     - model against extracted core
    * - core_beat
      - at least 1.5 uA
      - 2.96
@@ -294,12 +321,18 @@ of the project's own, and core_beat is the row of ``signoff/core.toml`` on the c
      - met
      - extracted core
 
-The trimmed offset is read 40 to 50 ns after the LO is switched on, while the amplifier's input common mode is still
-settling. For one slow_cold sample that read the trimmed offset about 0.25 mV lower than it settles (failure notes),
-and the case is on the pending list.
+.. image:: baseband.png
+   :width: 80%
 
-The ripple at f_LO on OUTP - OUTN, printed by the beat testbench in the same run, is 0.79 mV at typical and
-1.31 mV at fast_cold at 0.9 GHz, over the plan's 1 mV there, and under 0.3 mV at 2.4 GHz.
+The picture is drawn from ``make baseband`` (``runs/baseband.txt``, 2026-12-21), which runs the beat testbench at the
+four corners in both bands, with the same figures as the sign-off run.
+
+The trimmed offset is read 40 to 50 ns after the LO is switched on, while the combiner's gate bias and the
+amplifier's input common mode are still settling. For one slow_cold sample that read the trimmed offset about
+0.25 mV lower than it settles (failure notes), and the case is on the pending list.
+
+The ripple at f_LO on OUTP - OUTN, taken by the beat testbench over the whole beat period, is 0.26 mV at typical and
+0.47 mV at fast_cold at 0.9 GHz, under the plan's 1 mV, and under 0.04 mV at 2.4 GHz (``runs/baseband.txt``).
 
 Block figures at the corners
 ----------------------------
@@ -360,9 +393,9 @@ outputs at the virtual-ground level. Each cell gives typ, slow_hot, slow_cold an
 
 The phase testbench gives the LO that lobuf delivers at the combiner gates, and the loop testbench gives the
 difference amplifier's figures. Both run at every corner in the sign-off run (see the electrical characteristics).
-In the sign-off run, lobuf delivers 86.9 mV at 0.9 GHz and 74.1 to 64.4 mV at 2.4 GHz over the PTRIM codes at
-typical, 70 to 72 mV at 0.9 GHz and 50 to 59 mV at 2.4 GHz at slow_hot and slow_cold, and up to 94.3 mV at fast_cold
-(0.9 GHz, code 0), against the plan's 75 to 95 mV. The difference amplifier's transimpedance is 3530 to 4360 ohm and
+In the sign-off run, lobuf delivers 89.9 to 92.2 mV at 0.9 GHz and 66.1 to 76.1 mV at 2.4 GHz over the PTRIM codes
+at typical, 77.7 to 94.9 mV at 0.9 GHz over the other corners (the most at slow_hot, code 0) and 54.7 to 73.6 mV at
+2.4 GHz (the least at slow_cold, code 127), against the plan's 75 to 95 mV, which is missed at 2.4 GHz and listed. The difference amplifier's transimpedance is 3530 to 4360 ohm and
 its bandwidth 20.8 to 33.0 MHz over the corners.
 
 Trims

@@ -61,7 +61,7 @@ the carrier-alignment run saw no RF and chose a random carrier phase. B-source e
 names without braces, and a small deck confirmed that ``alterparam`` and ``reset`` change them.
 
 Carrier phase of the BPSK run set with the wrong sign
-----------------------------------------------------
+-----------------------------------------------------
 
 The alignment run measures the output for a carrier at 0 and at 90 degrees, and the BPSK run then sets the carrier
 phase for the largest output. The sine part of that phase was taken with the wrong sign, so the carrier stood 81

@@ -233,21 +233,24 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit 887a2e3 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
-empty HOME, 8 cores, ``-j 8``). The whole run took 20.3 minutes and 159 CPU minutes (the shell's user time).
+The times below are from the sign-off run of commit c0e215b on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
+empty HOME, 8 cores, ``-j 8``). The whole run took 27.4 minutes and 206 CPU minutes (the shell's user time).
 The three configurations run at once, so the short ones use the cores that the long one leaves idle at its start.
-Each run is one single-threaded ngspice process, and its time is the wall time of its run folder with eight or more
-runs sharing the machine, so it is an upper bound of its own CPU time. The sum of these folder times is 164
-minutes. The layout's DRC, LVS and extraction, the planted faults and the unit tests take about 2 minutes more.
+Each run is one single-threaded process (ngspice, or the model or register testbench in Verilator), and its time is
+the wall time of its run folder with eight or more runs sharing the machine, so it is an upper bound of its own CPU
+time. The flow is the exception: its router runs two threads, and its own log gives about 1.2 CPU seconds for every
+second of its folder time. The sum of the folder times is 212 minutes. The layout's DRC, LVS and extraction, the
+builds of the model and the register, the unit tests and the planted faults (60 s in ``signoff/sixport_i.toml``,
+since the model's own output has a testbench without the transistor beat) take about 3 minutes more.
 
-The run is within the 30 minutes that CI aims at and the 190 CPU minutes planned for this step. The same
-simulations, with identical figures, took 22.7 minutes and 177 CPU minutes in the sign-off run of commit 73e0864, and
-30.1 minutes and 220 CPU minutes in that of commit 310d418, whose configurations ran one after another. Running
-them at once saves about two minutes of the wall time but no CPU time, so the CPU time of the same work moves by
-about a third from run to run on this machine. The trim testbench is 110 minutes of this run, 41 s a run against the
-40 s aimed at (44 and 57 s in the other two runs), and stays on the pending list. Its LO-off staircase holds each of
-the 128 codes for 40 ns, which the amplifier's output pole and the settling check need, and its two LO-on runs last
-50 ns each, which is already short of settled (failure notes).
+The run is within the 30 minutes that CI aims at, but over the 170 to 200 CPU minutes planned for the whole
+specification, because the trim testbench is 135 minutes of it, 51 s a run against the 40 s aimed at, which stays on
+the pending list. Its LO-off staircase holds each of the 128 codes for 40 ns, which the amplifier's output pole and
+the settling check need, and its two LO-on runs last 50 ns each, which is already short of settled (failure notes).
+The same figures took 30.2 minutes and 214 CPU minutes in the sign-off run of commit bc2a078, whose model_output row
+was judged by the whole model testbench, so its fault reran the transistor beat, and 31.4 minutes and 224 CPU
+minutes in that of commit 65917bf, which also built the model in every run of the model and bpsk testbenches. The
+CPU time of the same simulations moves by about a fifth between runs on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -259,57 +262,81 @@ the 128 codes for 40 ns, which the amplifier's output pole and the settling chec
      - Total (min)
    * - trim
      - 160
-     - 41.2
-     - 109.9
+     - 50.5
+     - 134.8
    * - compression
      - 8
-     - 55.7
-     - 7.4
+     - 74.2
+     - 9.9
    * - demod
      - 8
-     - 78.9
-     - 10.5
+     - 81.7
+     - 10.9
    * - isolation and isolation_mismatch
      - 48
-     - 13.7
-     - 11.0
+     - 14.2
+     - 11.4
    * - drift
      - 5
-     - 85.3
-     - 7.1
+     - 81.7
+     - 6.8
    * - beat
      - 8
-     - 56.4
-     - 7.5
+     - 79.8
+     - 10.6
    * - phase
      - 4
-     - 60.1
-     - 4.0
+     - 67.1
+     - 4.5
    * - core: core_beat
      - 3
-     - 65.5
-     - 3.3
+     - 89.2
+     - 4.5
    * - startup
      - 4
-     - 11.2
-     - 0.7
+     - 12.8
+     - 0.9
    * - supply
      - 2
-     - 10.5
-     - 0.4
+     - 14.7
+     - 0.5
    * - phase_carries
      - 5
-     - 3.6
+     - 3.9
      - 0.3
    * - loop
      - 4
-     - 1.7
+     - 1.8
      - 0.1
+   * - model
+     - 4
+     - 71.6
+     - 4.8
+   * - model_output
+     - 4
+     - 26.7
+     - 1.8
+   * - bpsk
+     - 4
+     - 32.3
+     - 2.2
+   * - register_trim
+     - 4
+     - 23.0
+     - 1.5
+   * - logic
+     - 1
+     - 25.3
+     - 0.4
+   * - flow
+     - 1
+     - 211.6
+     - 3.5
    * - crossings: beat, loop, startup
      - 5
      - -
-     - 2.2
+     - 3.0
    * - all
-     - 264
+     - 282
      - -
-     - 164.4
+     - 212.3

@@ -58,7 +58,7 @@ that they are from the model.
 
 ## Results
 
-Every figure below is from the sign-off run of commit CIRUN on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
+Every figure below is from the sign-off run of commit c0e215b on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
 cores), whose tables are kept in `runs/signoff_corners.md`. Every testbench that contains the core simulates its
 capacitance-only extraction with the other blocks as schematics ("extracted core" below). The loop testbench holds
 the bias block and the difference amplifier alone, so its rows are from the schematic. The model's rows compare or
