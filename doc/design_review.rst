@@ -121,8 +121,8 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
        (model_output, at least 10 mV), which a circuit fault that the model's parameters follow still moves.
      - The [[fault]] entries miller_caps_crossed (caught by the loop testbench), source_strap_missing (caught by
        LVS) and feedback_resistor_half (R_F at half its length, caught by model_output) in the sign-off run of
-       commit c0e215b. In a one-off model run of the faulted copy at slow_hot, model_output read 6.29 mV and the
-       model's error +0.05 dB.
+       commit c0e215b. In one-off runs of the faulted copy at slow_hot, model_output read 7.40 mV, and 6.29 mV
+       with the earlier balun, where the model's error stayed at +0.05 dB.
    * - S3
      - The offset before trim was 0.69 to 0.77 of the beat at every corner, and 37.7 mV at fast_cold, because
        both come from M5. Area alone was expected to return too little.
