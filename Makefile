@@ -109,7 +109,7 @@ staircase:
 	  sed -n '/^sweep, mV at each code/,$$p' build/staircase/spec/trim/typ_flo_2400000000.0_sample_1/trim.log; } > runs/trim_staircase.txt
 
 # the model's parameter file for testbenches that take no corner, from the model testbench at typ and 2.4 GHz
-model-params:
+model-params: model
 	rm -rf build/model-params
 	signoff sim $(CONFIG) model --corner typ -j 1 --out build/model-params
 	test -s build/model-params/spec/model/typ/model.params
@@ -117,11 +117,11 @@ model-params:
 	  cat build/model-params/spec/model/typ/model.params; } > tests/cases/model_typ_2p4.params
 
 # the model's compression curve and its output over the RF offset, both bands, typ and slow_hot
-model-curves:
+model-curves: model
 	$(call record,signoff sim $(CONFIG) model_curves --corner $(CURVE_CORNERS) --at flo=$(BANDS) -j $(MODEL_CORES) --out build/model-curves && for log in build/model-curves/spec/model_curves/*/command.log; do echo "$$log"; grep " = " $$log; done)
 
 # 10,000 bits of BPSK through the model at every corner, with its noise and its trimmed offset
-bpsk:
+bpsk: model
 	$(call record,signoff sim $(CONFIG) bpsk --corner $(LOCKED_CORNERS) -j $(MODEL_CORES))
 
 clean:

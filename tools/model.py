@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -14,14 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from trim import analysis, top_cell
+from trim import CODES, MID_CODE, analysis, code_bits, pwl_text, top_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "sixport_i.sv", ROOT / "model" / "model_top.sv"]
 MODEL_BINARY = ROOT / "build" / "model" / "model"
-MID_CODE = 64
-CODES = 128
-BITS = 7
 
 # source levels, available amplitude at a matched pin
 LO_V = 0.1
@@ -291,16 +287,6 @@ def front_cell(top):
     return re.sub(r"(?im)^\.ends\b.*$", ".ends sixport_i_front", cell)
 
 
-def code_bits(code):
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(BITS)]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{value:.6g}" for value in points) + ")"
-
-
 def segment_plan(flo):
     """RF and PTRIM segments of the front-end transient as (name, rf phasor, ptrim, start, end)."""
     plan, start = [("lo", 0j, MID_CODE, 0.0, LO_SETTLE_NS * 1e-9)], LO_SETTLE_NS * 1e-9
@@ -324,7 +310,7 @@ def front_deck(header, netlist, cell, vdd, flo, vga, vgb):
         rf_q += [start, rf_q[-1], start + ramp, 2 * rf.imag]
         for bit, value in enumerate(code_bits(code)):
             ptrims[bit] += [start, ptrims[bit][-1], start + ramp, vdd * value]
-    pins = "\n".join(f"vp{bit} sp{bit} 0 {pwl(ptrims[bit])}\nrp{bit} sp{bit} p{bit} 1k\n"
+    pins = "\n".join(f"vp{bit} sp{bit} 0 {pwl_text(ptrims[bit])}\nrp{bit} sp{bit} p{bit} 1k\n"
                      f"va{bit} sa{bit} 0 dc {vdd * value}\nra{bit} sa{bit} a{bit} 1k"
                      for bit, value in enumerate(code_bits(MID_CODE)))
     return f"""sixport_i model parameters, channel without the difference amplifier
@@ -334,11 +320,11 @@ def front_deck(header, netlist, cell, vdd, flo, vga, vgb):
 vdd vdd 0 dc {vdd}
 xdut vdd 0 lo rf vga vgb p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 sixport_i_front
 {pins}
-vloa loa 0 {pwl([0, 0, ramp, 2 * LO_V])}
+vloa loa 0 {pwl_text([0, 0, ramp, 2 * LO_V])}
 blo los 0 v = v(loa)*cos(2*pi*{flo}*time)
 rlo los lo 50
-vrfi rfi 0 {pwl(rf_i)}
-vrfq rfq 0 {pwl(rf_q)}
+vrfi rfi 0 {pwl_text(rf_i)}
+vrfq rfq 0 {pwl_text(rf_q)}
 brf rfs 0 v = v(rfi)*cos(2*pi*{flo}*time) - v(rfq)*sin(2*pi*{flo}*time)
 rrf rfs rf 50
 vga vga 0 dc {vga}
