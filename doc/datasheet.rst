@@ -429,7 +429,8 @@ four-wire serial port in frames of 32 bits. While csn is low, sdi is shifted in 
 significant bit first, and the rising edge of csn loads the frame. A frame of any other length than 32 bits is
 dropped and the codes stay as they were, so a frame cut short by a host reset leaves no partial code. sdo returns the
 word held before the frame, so a frame of 32 bits reads the old word while it writes the new one. The register
-contains 69 flip-flops and is synthesised and routed by the kit's OpenROAD flow (``flow/``).
+contains 69 flip-flops, as Yosys synthesises it in the flow testbench, and is routed by the kit's OpenROAD
+flow (``flow/``).
 
 .. list-table:: Register word
    :header-rows: 1

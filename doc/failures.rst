@@ -176,7 +176,7 @@ Ripple figure held part of the beat
 The beat testbench took the f_LO component over the last 20 LO periods, which hold no whole period of the 10 MHz
 beat. The slope of the beat (2.3 mV/ns at fast_cold and 0.9 GHz) then added up to about 0.8 mV to the figure. Over
 the whole beat period from 30 to 130 ns, which holds whole LO periods in both bands, the same runs read 0.57 mV at
-fast_cold for the one-section filter. The testbench now takes the ripple over that window, and the budget of 1 mV
+fast_cold for the one-section filter (``runs/diffamp_attempts.md``). The testbench now takes the ripple over that window, and the budget of 1 mV
 is met at every corner with the one-section filter (``runs/baseband.txt``).
 
 First core layout lost a quarter of the beat
@@ -329,7 +329,7 @@ flag back, so the next frame counted on from the old count. A 32-bit frame after
 and a 1-bit frame, an empty frame and a 31-bit frame loaded a word (the pins took PTRIM 89 and ATRIM 113 in the
 self-checking testbench). The rising csn edge now sets the flag to the opposite of the one that the shift side has
 seen, so every frame restarts the count whatever came before. The testbench keeps both sequences, which missed 8
-checks before the change and none after it.
+checks before the change and none after it (one-off runs of the logic testbench on each version).
 
 Register in d_cosim never reset
 -------------------------------
@@ -339,12 +339,13 @@ The Icarus side sets every input before the register's processes wait on them, s
 rstn edge. The mixed-signal testbench therefore pulses rstn low from 2.5 to 5 ns. A separate operating point before
 the transient hung ngspice with d_cosim in the circuit, so the reference channel with static trim pins sits in the
 same transient instead of a second run. Gmin stepping failed at every corner and took half of each run, so the deck
-goes to source stepping at once, which gave the same figures in 21 s instead of 35 s at typ.
+goes to source stepping at once, which gave the same figures in 21 s instead of 35 s at typ (one-off runs of the
+testbench).
 
 Frame timing of the trim register in the flow
 ---------------------------------------------
 
-csn first had a clock of 40 ns at 50% duty. OpenSTA times csn as data from that clock's own edges, so its falling
+In hand runs of the flow script, csn first had a clock of 40 ns at 50% duty. OpenSTA times csn as data from that clock's own edges, so its falling
 edge at 20 ns left 5 ns for the path to sdo, and setup slack was 3.6 ns. csn is now a clock of two sck periods, high
 for one and low for one, so each of its edges lies one sck period from the nearest rising sck edge, which is the least
 that the frame timing allows. The count registers then missed hold by 0.002 ns, because csn reaches them through
@@ -373,12 +374,14 @@ The LO at the combiner gates is planned at 75 to 95 mV at every corner, band and
 127 at 2.4 GHz is 0.65 to 0.78 of code 0 at 0.9 GHz, while the window leaves 0.79, so no load or bias setting meets it.
 The RC lag costs 0.84 to 0.87 and code 0 loses 13 to 23% from 0.9 to 2.4 GHz, most of it in lobuf. The PMOS loads of
 the balun made that loss 3 to 5 points worse at slow_hot and slow_cold. The buffer and the balun need more bandwidth
-with the combiner gates as their load, and the budget stays on the pending list.
+with the combiner gates as their load, and the budget stays on the pending list (three attempts in
+``runs/lo_path_attempts.md``).
 
 Model high with one complex RF gain
 -----------------------------------
 
-The first model gave the combiner one complex RF gain to each drain and read 0.57 dB above the transistors at typ.
+The first model gave the combiner one complex RF gain to each drain and read 0.57 dB above the transistors at typ
+(one-off runs of the model testbench at typ while the model was built, as are the other figures of this note).
 Under the LO, RF in phase with the LO is compressed by it and RF in quadrature is not, so the combiner's RF gain now
 has a direct part and a part mirrored about the LO phase, both taken from block runs with coherent RF at 0, 90, 180
 and 270 degrees. With the amplifier fitted as a second-order section and a real pole, the error fell to +0.26 dB.
@@ -388,7 +391,8 @@ They are now read on the simulator's own points, which left +0.18 dB at typ.
 BPSK bits decided before they reached the output
 ------------------------------------------------
 
-The first stretch run through the model decided each bit at the centre of its transmitted interval and counted 667
+The first stretch run through the model (the bpsk testbench at the four corners, before the balun was mended)
+decided each bit at the centre of its transmitted interval and counted 667
 errors in 10,000 bits at slow_hot and 11 at slow_cold, with none at typ and fast_cold. The amplifier delays each bit
 by 7 to 12 ns over the corners, about a third to a half of a bit at 40 Mb/s. Each bit is now decided at its centre as
 it reaches the output, after the amplifier's low-frequency group delay from the model's own parameters, and no bit
@@ -401,3 +405,13 @@ Icarus refuses functions with output arguments and a case statement on strings, 
 of names. Verilator's $sscanf returns -1 when the line ends inside a conversion, so a third word on a parameter line
 is looked for apart. ngspice's ``.noise`` stopped with "no data saved" after a ``save`` command, so the model
 testbench runs it after ``delete all``.
+
+Sign-off run over 30 minutes
+----------------------------
+
+With the model, the register and the flow added, the sign-off run of commit 65917bf took 31.4 minutes and 224 CPU
+minutes. The model was built by Verilator in every run of the model and bpsk testbenches (about 12 s each), and the
+row model_output was judged by the whole model testbench, so its planted fault reran the transistor beat at every
+corner after all other testbenches, for 168 s. The model is now built once a run by ``make model``, which took the run
+of commit bc2a078 to 30.2 minutes, and model_output has a testbench of its own without the transistor beat, which
+took the faults to 60 s and the run of commit c0e215b to 27.4 minutes with the same figures.
