@@ -250,7 +250,9 @@ the settling check need, and its two LO-on runs last 50 ns each, which is alread
 The same figures took 30.2 minutes and 214 CPU minutes in the sign-off run of commit bc2a078, whose model_output row
 was judged by the whole model testbench, so its fault reran the transistor beat, and 31.4 minutes and 224 CPU
 minutes in that of commit 65917bf, which also built the model in every run of the model and bpsk testbenches. The
-CPU time of the same simulations moves by about a fifth between runs on this machine.
+last run, of commit 38aa40e, which changes no simulation, gave the same figures in 32.3 minutes and 244 CPU minutes,
+with the trim testbench at 61 s a run. The CPU time of the same simulations therefore moves by about a fifth between
+runs on this machine, and the whole run can exceed the 30 minutes aimed at, which stays on the pending list.
 
 .. list-table::
    :header-rows: 1

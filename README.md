@@ -115,7 +115,9 @@ is 10.07 mV at 2.4 GHz since the balun was mended, the least margin of any cross
 start-up at the two hot crossings at 1.08 V pass since the CMFB was mended. All three configurations,
 `signoff/sixport_i.toml`, `signoff/core.toml` and `signoff/crossings.toml`, end SIGNOFF PASS. The pending list holds
 only rows of the project's own: the LO window at the combiner gates, the stretch row offset_drift, the LO-on
-settling of the trim testbench and the CPU time of two testbenches, each with its reason.
+settling of the trim testbench, the CPU time of two testbenches and the time of the whole run, which took 27.4 minutes
+in the sign-off run of commit c0e215b and 32.3 minutes with the same figures in that of commit 38aa40e, each with
+its reason.
 
 ## Use
 
