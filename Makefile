@@ -10,10 +10,10 @@ CURVE_CORNERS := typ,slow_hot
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-# a long run's output, with a first line naming the target and the day, kept in runs/
-record = { echo "\# written by make $@ on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
+# a long run's output, with a first line naming the target, the commit, the configuration and the day, kept in runs/
+record = { echo "\# written by make $@ at commit $$(git rev-parse --short HEAD) from $(CONFIG) on $$(date -u +%F)"; $(1); } | tee runs/$@.txt
 
-.PHONY: check layout logic model flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves bpsk clean
+.PHONY: check layout logic model flow plots test signoff pending typical blocks corners crossings mc offset-split baseband phase-codes staircase model-params model-curves bpsk compression-curve trim-settling clean
 
 # the test command: the open items, the unit tests, then the whole sign-off
 check: layout pending test signoff
@@ -85,6 +85,10 @@ corners:
 crossings:
 	$(call record,signoff sim signoff/crossings.toml loop phase startup --corner $(CROSSING_CORNERS) -j $(CORES); signoff sim signoff/crossings.toml balun beat trim --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --samples 0 -j $(CORES); signoff sim signoff/crossings.toml core_levels --corner $(CROSSING_CORNERS) --at flo=$(BANDS) --schematic -j $(CORES))
 
+# the trim testbench against the same samples read at 200 ns, slow_cold, 0.9 GHz, 20 samples
+trim-settling:
+	$(call record,signoff sim $(CONFIG) trim --corner slow_cold --at flo=0.9e9 --samples 20 -j $(CORES) --out build/trim-settling/bench > /dev/null && signoff sim $(CONFIG) trim_late --corner slow_cold --at flo=0.9e9 --samples 20 -j $(CORES) --out build/trim-settling/late > /dev/null && $(PYTHON) tools/trim_settling.py build/trim-settling/bench build/trim-settling/late)
+
 # offset trim over 200 mismatch samples at the typical corner
 mc:
 	$(call record,signoff sim $(CONFIG) trim --corner typ --samples 200)
@@ -119,6 +123,10 @@ model-params: model
 # the model's compression curve and its output over the RF offset, both bands, typ and slow_hot
 model-curves: model
 	$(call record,signoff sim $(CONFIG) model_curves --corner $(CURVE_CORNERS) --at flo=$(BANDS) -j $(MODEL_CORES) --out build/model-curves && for log in build/model-curves/spec/model_curves/*/command.log; do echo "$$log"; grep " = " $$log; done)
+
+# gain against RF level on the transistors up to its 1 dB compression, both bands, typ and slow_hot
+compression-curve:
+	$(call record,signoff sim $(CONFIG) compression_curve --corner $(CURVE_CORNERS) --at flo=$(BANDS) -j $(CORES) --out build/compression-curve && for log in build/compression-curve/spec/compression_curve/*/run.log; do echo "$$log"; grep "^level \|^p1db" $$log; done)
 
 # 10,000 bits of BPSK through the model at every corner, with its noise and its trimmed offset
 bpsk: model

@@ -2,7 +2,7 @@ sixport_i baseband beat at RF -30 dBm, LO -10 dBm, 10 MHz offset
 .include ../circuits/sixport_i.spice
 .include trim_pins.spice
 .include lo_timestep.spice
-.param flo=2.4e9 fbeat=10e6
+.param flo=2.4e9 fbeat=10e6 lo_dbm=-10
 .csparam flo={flo}
 .csparam fbeat={fbeat}
 
@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 xdut vdd 0 lo rf outp outn p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 sixport_i
 xpins p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 trim_pins ptrim=64 atrim=64
 
-* 50 ohm sources, available power -10 and -30 dBm
-vlo los 0 dc 0 sin(0 0.2 {flo})
+* 50 ohm sources, available power lo_dbm and -30 dBm
+vlo los 0 dc 0 sin(0 {0.2*10**((lo_dbm+10)/20)} {flo})
 rlo los lo 50
 vrf rfs 0 dc 0 sin(0 0.02 {flo+fbeat})
 rrf rfs rf 50
@@ -20,26 +20,32 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn)
+* the amplifier is a schematic, so its tail keeps its device name
+save v(outp) v(outn) @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vds] @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vdss]
 let tstep = 1/(lo_points*flo)
 tran $&tstep 130n 0 $&tstep
 let vd = v(outp) - v(outn)
 
-* beat over one whole period
-let bc = vd*cos(2*pi*fbeat*time)
-let bs = vd*sin(2*pi*fbeat*time)
-meas tran beat_c integ bc from=30n to=130n
-meas tran beat_s integ bs from=30n to=130n
-let amp = 2/100n*sqrt(beat_c^2 + beat_s^2)*1000
-echo "amp_mv = $&amp"
-
-* lo ripple over the same whole beat period
+* beat and lo ripple over one whole beat period
 * a shorter window holds part of a beat period, whose slope then leaks into the f_LO component
-let rc = vd*cos(2*pi*flo*time)
-let rs = vd*sin(2*pi*flo*time)
-meas tran rip_c integ rc from=30n to=130n
-meas tran rip_s integ rs from=30n to=130n
-let ripple = 2/100n*sqrt(rip_c^2 + rip_s^2)*1000
+let tone_signal = v(outp) - v(outn)
+let tone_from = 30n
+let tone_to = 130n
+let tone_f = fbeat
+source $ROOT/benches/measure/tone.ngs
+let amp = 1000*tone_amp
+echo "amp_mv = $&amp"
+let tone_f = flo
+source $ROOT/benches/measure/tone.ngs
+let ripple = 1000*tone_amp
 echo "ripple_mv = $&ripple"
+
+* tail headroom of the input pair over the same window
+let headroom_vds = @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vds]
+let headroom_vdss = @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vdss]
+let headroom_from = 30n
+let headroom_to = 130n
+source $ROOT/benches/measure/headroom.ngs
+echo "tail_headroom_mv = $&headroom_mv"
 .endc
 .end

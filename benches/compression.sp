@@ -22,55 +22,45 @@ cloadn outn 0 2p
 save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
-* -30 dBm
-alterparam arf = 0.02
-reset
-tran $tstep 70n 0 $tstep
-let vd = v(outp) - v(outn)
-let bc = vd*cos(2*pi*fbeat*time)
-let bs = vd*sin(2*pi*fbeat*time)
-meas tran beat_c0 integ bc from=20n to=70n
-meas tran beat_s0 integ bs from=20n to=70n
-let gain = 20*log10(2/50n*sqrt(beat_c0^2 + beat_s0^2)/0.02)
-set gain0 = $&gain
 
-* -22 dBm
-alterparam arf = 0.050238
-reset
-tran $tstep 70n 0 $tstep
-let vd = v(outp) - v(outn)
-let bc = vd*cos(2*pi*fbeat*time)
-let bs = vd*sin(2*pi*fbeat*time)
-meas tran beat_c1 integ bc from=20n to=70n
-meas tran beat_s1 integ bs from=20n to=70n
-let gain = 20*log10(2/50n*sqrt(beat_c1^2 + beat_s1^2)/0.050238)
-set gain1 = $&gain
-
-* -17 dBm
-alterparam arf = 0.089337
-reset
-tran $tstep 70n 0 $tstep
-let vd = v(outp) - v(outn)
-let bc = vd*cos(2*pi*fbeat*time)
-let bs = vd*sin(2*pi*fbeat*time)
-meas tran beat_c2 integ bc from=20n to=70n
-meas tran beat_s2 integ bs from=20n to=70n
-let gain = 20*log10(2/50n*sqrt(beat_c2^2 + beat_s2^2)/0.089337)
-set gain2 = $&gain
-
-* gain change against -30 dBm, interpolated in dB
-let c2 = $gain1 - $gain0
-let c3 = $gain2 - $gain0
-let p1db = -17
-if c2 <= -1
-  let p1db = -30 - 8/c2
-else
-  if c3 <= -1
-    let p1db = -22 + 5*(-1 - c2)/(c3 - c2)
+* gain at -30, -22 and -17 dBm over one beat period, each kept as a variable because every run starts a new
+* plot; settled when the gain over the period 10 ns later agrees within 0.05 dB
+set unsettled = 0
+foreach level 30 22 17
+  let arf = 0.02*10^((30 - $level)/20)
+  set arf = "$&arf"
+  alterparam arf = $arf
+  reset
+  tran $tstep 80n 0 $tstep
+  let tone_signal = v(outp) - v(outn)
+  let tone_f = fbeat
+  let tone_from = 20n
+  let tone_to = 70n
+  source $ROOT/benches/measure/tone.ngs
+  let gain = 20*log10(tone_amp/$arf)
+  set gain_$level = "$&gain"
+  let tone_from = 30n
+  let tone_to = 80n
+  source $ROOT/benches/measure/tone.ngs
+  let settle_now = 20*log10(tone_amp/$arf)
+  let settle_before = gain
+  let settle_limit = 0.05
+  source $ROOT/benches/measure/settled.ngs
+  echo "gain_moved_db_$level = $&settle_moved"
+  if settle_ok = 0
+    set unsettled = 1
   end
 end
-echo "gain_change_22_db = $&c2"
-echo "gain_change_17_db = $&c3"
-echo "p1db_dbm = $&p1db"
+let gain_30 = $gain_30
+let gain_22 = $gain_22
+let gain_17 = $gain_17
+source $ROOT/benches/measure/p1db.ngs
+echo "gain_change_22_db = $&gain_change_22"
+echo "gain_change_17_db = $&gain_change_17"
+if $unsettled = 0
+  echo "p1db_dbm = $&p1db"
+else
+  echo "p1db_dbm = unsettled"
+end
 .endc
 .end

@@ -65,13 +65,11 @@ let zeros = vector(3)
 let zeros[0] = b1
 let zeros[1] = b2
 let zeros[2] = b5
-let eye = 1000*(minimum(ones) - maximum(zeros))
-let errors = 0
-let errors = errors + (b0 lt $threshold) + (b3 lt $threshold) + (b4 lt $threshold)
-let errors = errors + (b1 gt $threshold) + (b2 gt $threshold) + (b5 gt $threshold)
+let eye_threshold = $threshold
+source $ROOT/benches/measure/eye.ngs
 let swing = 1000*$swing_mv
 echo "aligned_mv = $&swing"
-echo "eye_mv = $&eye"
+echo "eye_mv = $&eye_mv"
 echo "errors = $&errors"
 .endc
 .end

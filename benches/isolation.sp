@@ -18,20 +18,39 @@ cloadn outn 0 2p
 
 .control
 save v(rf) v(lo)
+* the leak settles within about 12 ns of the LO switching on, so the window of 20 periods starts after that
 let tstep = 1/(lo_points*flo)
-tran $&tstep 25n 0 $&tstep
+let tstop = 12n + 20/flo
+if tstop < 25n
+  let tstop = 25n
+end
+tran $&tstep $&tstop 0 $&tstep
 
-* lo at the rf pin over the last 20 lo periods
-let tr = 20/flo
-let t0 = 25n - tr
-let lc = v(rf)*cos(2*pi*flo*time)
-let ls = v(rf)*sin(2*pi*flo*time)
-meas tran leak_c integ lc from=$&t0 to=25n
-meas tran leak_s integ ls from=$&t0 to=25n
-let leak = 2/tr*sqrt(leak_c^2 + leak_s^2)
-let lo_rf = 20*log10(0.1/leak)
-let leakmv = 1000*leak
+* lo at the rf pin over the last 20 lo periods, settled when its last 10 periods agree with the 10 before
+let tone_signal = v(rf)
+let tone_f = flo
+let tone_to = tstop
+let tone_from = tstop - 20/flo
+source $ROOT/benches/measure/tone.ngs
+let leak_v = tone_amp
+let tone_from = tstop - 10/flo
+source $ROOT/benches/measure/tone.ngs
+let settle_now = tone_amp
+let tone_to = tstop - 10/flo
+let tone_from = tstop - 20/flo
+source $ROOT/benches/measure/tone.ngs
+let settle_before = tone_amp
+let settle_limit = 0.03*leak_v
+source $ROOT/benches/measure/settled.ngs
+source $ROOT/benches/measure/isolation.ngs
+let leakmv = 1000*leak_v
+let moved_pct = 100*settle_moved/leak_v
 echo "leak_mv = $&leakmv"
-echo "lo_rf_db = $&lo_rf"
+echo "leak_moved_pct = $&moved_pct"
+if settle_ok
+  echo "lo_rf_db = $&lo_rf_db"
+else
+  echo "lo_rf_db = unsettled"
+end
 .endc
 .end

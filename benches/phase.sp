@@ -9,8 +9,6 @@ phase trim through balun and lobuf, combiner as load, LO -10 dBm
 .save vdd outp outn vsup#branch
 
 .control
-set units=degrees
-
 * code 0
 op
 let vsupply = v(vdd)
@@ -20,8 +18,9 @@ let vcm = v(outp)
 set idd0 = "$&idd"
 set vcm0 = "$&vcm"
 ac lin 1 0.9g 0.9g
-let phac = ph(v(outp)-v(outn))
-set phac0 = "$&phac"
+let phase_signal = v(outp) - v(outn)
+source $ROOT/benches/measure/phase_of.ngs
+set phac0 = "$&phase_of"
 destroy all
 
 * code 127
@@ -38,8 +37,12 @@ let vcm_shift_mv = 1000*abs(v(outp) - $vcm0)
 echo idd_shift_ua = $&idd_shift_ua
 echo vcm_shift_mv = $&vcm_shift_mv
 ac lin 1 0.9g 0.9g
-let ac_range_0p9_deg = abs(ph(v(outp)-v(outn)) - $phac0)
-echo ac_range_0p9_deg = $&ac_range_0p9_deg
+let phase_signal = v(outp) - v(outn)
+source $ROOT/benches/measure/phase_of.ngs
+let phase_now = phase_of
+let phase_before = $phac0
+source $ROOT/benches/measure/phase_step.ngs
+echo ac_range_0p9_deg = $&phase_step
 destroy all
 
 * code 64
@@ -69,33 +72,35 @@ set maxstep = 0
 set maxcode = 0
 repeat 128
   let c = $code
-  let v0 = $vsupply*(floor(c/1) - 2*floor(c/2))
-  let v1 = $vsupply*(floor(c/2) - 2*floor(c/4))
-  let v2 = $vsupply*(floor(c/4) - 2*floor(c/8))
-  let v3 = $vsupply*(floor(c/8) - 2*floor(c/16))
-  let v4 = $vsupply*(floor(c/16) - 2*floor(c/32))
-  let v5 = $vsupply*(floor(c/32) - 2*floor(c/64))
-  let v6 = $vsupply*(floor(c/64) - 2*floor(c/128))
-  alter @vt0[dc] = $&v0
-  alter @vt1[dc] = $&v1
-  alter @vt2[dc] = $&v2
-  alter @vt3[dc] = $&v3
-  alter @vt4[dc] = $&v4
-  alter @vt5[dc] = $&v5
-  alter @vt6[dc] = $&v6
+  let code_value = c
+  let code_supply = $vsupply
+  source $ROOT/benches/measure/code_levels.ngs
+  alter @vt0[dc] = $&code_level0
+  alter @vt1[dc] = $&code_level1
+  alter @vt2[dc] = $&code_level2
+  alter @vt3[dc] = $&code_level3
+  alter @vt4[dc] = $&code_level4
+  alter @vt5[dc] = $&code_level5
+  alter @vt6[dc] = $&code_level6
   tran 20.83333333p 833.3333333p 416.6666667p 20.83333333p
   linearize outp outn
   let last = length(time) - 2
-  let wt = 360*2.4g*time[0,last]
-  let vp = v(outp)[0,last]
-  let vo = vp - v(outn)[0,last]
-  let ph = ph(mean(vo*sin(wt)) + j(mean(vo*cos(wt))))
-  let amp = 2000*mag(mean(vp*sin(wt)) + j(mean(vp*cos(wt))))
+  let time = time[0,last]
+  let tone_f = 2.4g
+  let tone_signal = v(outp)[0,last]
+  source $ROOT/benches/measure/tone_mean.ngs
+  let amp = 1000*tone_amp
+  let tone_signal = v(outp)[0,last] - v(outn)[0,last]
+  source $ROOT/benches/measure/tone_mean.ngs
+  let ph = tone_phase
   if $code = 0
     set ph0 = "$&ph"
     set amp0 = "$&amp"
   else
-    let step = abs(ph - $phprev)
+    let phase_now = ph
+    let phase_before = $phprev
+    source $ROOT/benches/measure/phase_step.ngs
+    let step = phase_step
     if step > $maxstep
       set maxstep = "$&step"
       set maxcode = "$&c"
@@ -103,8 +108,10 @@ repeat 128
   end
   if $code = 127
     set amp127 = "$&amp"
-    let range = abs(ph - $ph0)
-    set range24 = "$&range"
+    let phase_now = ph
+    let phase_before = $ph0
+    source $ROOT/benches/measure/phase_step.ngs
+    set range24 = "$&phase_step"
   end
   set phprev = "$&ph"
   echo code $code phase $&ph amp $&amp
@@ -131,18 +138,23 @@ foreach level 0 $vsupply
   tran 27.77777778p 6.666666667n 4.444444444n 27.77777778p
   linearize outp outn
   let last = length(time) - 2
-  let wt = 360*0.9g*time[0,last]
-  let vp = v(outp)[0,last]
-  let vo = vp - v(outn)[0,last]
-  let ph = ph(mean(vo*sin(wt)) + j(mean(vo*cos(wt))))
-  let amp = 2000*mag(mean(vp*sin(wt)) + j(mean(vp*cos(wt))))
+  let time = time[0,last]
+  let tone_f = 0.9g
+  let tone_signal = v(outp)[0,last]
+  source $ROOT/benches/measure/tone_mean.ngs
+  let amp = 1000*tone_amp
+  let tone_signal = v(outp)[0,last] - v(outn)[0,last]
+  source $ROOT/benches/measure/tone_mean.ngs
+  let ph = tone_phase
   echo trim level $level phase $&ph amp $&amp
   if $level = 0
     set ph09 = "$&ph"
     set amp09 = "$&amp"
   else
-    let range = abs(ph - $ph09)
-    echo range_0p9_deg = $&range
+    let phase_now = ph
+    let phase_before = $ph09
+    source $ROOT/benches/measure/phase_step.ngs
+    echo range_0p9_deg = $&phase_step
     echo amp_0p9_code0_mv = $amp09
     echo amp_0p9_code127_mv = $&amp
   end

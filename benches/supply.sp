@@ -22,7 +22,20 @@ save i(vdd)
 let tstep = 1/(lo_points*flo)
 tran $&tstep 20n 0 $&tstep
 meas tran idd avg i(vdd) from=10n to=20n
+
+* settled when the last 5 ns and the 5 ns before agree within 0.1 mA
+meas tran idd_late avg i(vdd) from=15n to=20n
+meas tran idd_early avg i(vdd) from=10n to=15n
+let settle_now = -1000*idd_late
+let settle_before = -1000*idd_early
+let settle_limit = 0.1
+source $ROOT/benches/measure/settled.ngs
 let idd_ma = -1000*idd
-echo "idd_ma = $&idd_ma"
+echo "idd_moved_ma = $&settle_moved"
+if settle_ok
+  echo "idd_ma = $&idd_ma"
+else
+  echo "idd_ma = unsettled"
+end
 .endc
 .end

@@ -415,3 +415,35 @@ row model_output was judged by the whole model testbench, so its planted fault r
 corner after all other testbenches, for 168 s. The model is now built once a run by ``make model``, which took the run
 of commit bc2a078 to 30.2 minutes, and model_output has a testbench of its own without the transistor beat, which
 took the faults to 60 s and the run of commit c0e215b to 27.4 minutes with the same figures.
+
+Isolation at 0.9 GHz read across the LO switch-on
+-------------------------------------------------
+
+The isolation testbench ran 25 ns and read the leak over the last 20 LO periods, which at 0.9 GHz begin 2.8 ns after
+the LO is switched on. A run of 80 ns at typ read the leak over 8-period windows ending every 10 ns: 114 uV at 10 ns
+and 51.0 to 51.9 uV from 20 ns on at 0.9 GHz, against 112 to 116 uV throughout at 2.4 GHz. The window of 20 periods
+now starts 12 ns after switch-on (the run lasts 12 ns plus 20 periods, and at least 25 ns), and the leak over its
+last 10 periods must agree with the 10 before within 3%, or the row reads unsettled. At typ the two halves now agree
+within 0.75% at 0.9 GHz and 0.28% at 2.4 GHz.
+
+Model's detector currents read before they settled
+--------------------------------------------------
+
+The model's front-end run held each RF phase for 5 ns and read the phasors and detector currents over the last 2 ns.
+A check of each reading against the 2 ns before it found the detector currents of the RF segments still moving by
+4.7% at slow_cold and, with 8 ns segments, by 2.0% at typ and 1.6% at fast_cold. The detector's DC follows each step of
+the RF phase through its gate bias, in some 7 ns. The RF segments are now 12 ns long, where the worst move is 0.71%
+(fast_cold), and the check fails the model testbench above 1%. The front-end run grew from 60 to 116 ns, about 11 s
+of CPU more a run.
+
+Pause and resume of ngspice disturb the LO-on offset
+----------------------------------------------------
+
+The trim testbench reads the untrimmed offset, changes the code and reads the trimmed offset in one LO-on run, which
+it pauses at each read (``stop when``, ``resume``). A first version extended a read that had not settled by pausing
+again every 10 ns. Against an uninterrupted run of the same sample (slow_cold, 0.9 GHz, sample 1), one pause and resume
+at 60 ns moved the offset by up to 42 uV over the next 20 ns and left 3 uV at 140 ns, and pauses every 10 ns added up
+to 91 uV. A read is now taken once at a fixed time and fails the run if it has not settled, and a run pauses once.
+A DC sweep of one code source decoded into the seven ATRIM pins was tried again for the LO-off sweep, on the present
+channel. Every code fell back from source stepping to a transient operating point, and the first sample had not
+finished 39 codes after 12 minutes, so the sweep stays a staircase in one transient.

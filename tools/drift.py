@@ -51,7 +51,7 @@ def main():
     spice = Ngspice(Path(folder) / "drift.log")
     spice.command(f"source {path}")
     sweep = trim.dc_sweep(spice, flo)
-    raw, code, trimmed = trim.trimmed_offsets(spice, flo, vdd, lambda offset: trim.chosen_code(offset, sweep))
+    raw, code, trimmed, _ = trim.trimmed_offsets(spice, flo, vdd, lambda offset: trim.chosen_code(offset, sweep))
     offsets = {reference: trimmed}
     spice.log.write(f"cpu {time.process_time():.1f} s after the trim at {reference:g} C\n")
 

@@ -33,10 +33,18 @@ POINTS_PER_PERIOD = 14
 
 # front-end transient, in ns: LO settling, then RF and PTRIM segments, each read over its last whole LO periods
 LO_SETTLE_NS = 10
-SEGMENT_NS = 5
+# the detector currents settle with the gate bias node, some 7 ns, after each step of the RF phase
+RF_SEGMENT_NS = 12
+PTRIM_SEGMENT_NS = 5
 RAMP_NS = 0.5
 WINDOW_NS = 2
 TIME_STEP_S = 0.25e-9
+
+# a segment is settled when each phasor and detector current over its read window is within this fraction of
+# the same over the window before it, or within the floors below
+SETTLED_FRACTION = 0.01
+SETTLED_FLOOR_V = 0.2e-3
+SETTLED_FLOOR_A = 0.1e-6
 
 # amplifier fit and noise band
 AC_START_HZ = 1e6
@@ -76,6 +84,14 @@ def phasor(times, values, frequency, start, end):
     grid = np.concatenate([[start], times[inside], [end]])
     sampled = np.interp(grid, times, values.real) + 1j * np.interp(grid, times, np.imag(values))
     return 2 * np.trapezoid(sampled * np.exp(-2j * np.pi * frequency * grid), grid) / (end - start)
+
+
+def unsettled(now, before, floor):
+    """How far a reading moved between two windows, as a fraction of itself, less the floor; 0 when within it."""
+    moved = abs(now - before)
+    if not (math.isfinite(moved) and math.isfinite(abs(now))):
+        raise ValueError("a reading is not finite")
+    return 0.0 if moved <= floor else moved / max(abs(now), floor)
 
 
 def window_mean(times, values, start, end):
@@ -293,11 +309,11 @@ def segment_plan(flo):
     for level in (RF_V, RF_LARGE_V):
         for phase in RF_PHASES_DEG:
             rf = level * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
-            plan.append((f"rf_{level:.4g}_{phase}", rf, MID_CODE, start, start + SEGMENT_NS * 1e-9))
-            start += SEGMENT_NS * 1e-9
+            plan.append((f"rf_{level:.4g}_{phase}", rf, MID_CODE, start, start + RF_SEGMENT_NS * 1e-9))
+            start += RF_SEGMENT_NS * 1e-9
     for code in (0, CODES - 1):
-        plan.append((f"ptrim_{code}", 0j, code, start, start + SEGMENT_NS * 1e-9))
-        start += SEGMENT_NS * 1e-9
+        plan.append((f"ptrim_{code}", 0j, code, start, start + PTRIM_SEGMENT_NS * 1e-9))
+        start += PTRIM_SEGMENT_NS * 1e-9
     return plan
 
 
@@ -402,9 +418,12 @@ def channel_runs(spice, vdd, flo, log):
             "atrim_step": (levels[CODES - 1] - levels[0]) / (CODES - 1)}
 
 
+LO_PATH_NODES = ["xdut.lobp", "xdut.lobn", "xdut.lop", "xdut.lon"]
+
+
 def front_run(spice, plan, flo, gates, log):
     start = time.process_time()
-    nodes = ["xdut.lobp", "xdut.lobn", "xdut.lop", "xdut.lon", "xdut.xcore.s1", "xdut.xcore.s2", *gates]
+    nodes = [*LO_PATH_NODES, "xdut.xcore.s1", "xdut.xcore.s2", *gates]
     spice.command("save " + " ".join(f"v({node})" for node in nodes) + " i(vga) i(vgb)")
     step = 1 / (POINTS_PER_PERIOD * flo)
     analysis(spice, f"tran {step:.6g} {plan[-1][4]:.6g} 0 {step:.6g}")
@@ -412,12 +431,25 @@ def front_run(spice, plan, flo, gates, log):
     waves = {node: np.array(spice.vector(f"v({node})")) for node in nodes}
     # current drawn from each virtual ground by its detector
     sinks = {"a": -np.array(spice.vector("i(vga)")), "b": -np.array(spice.vector("i(vgb)"))}
-    segments = {}
+    segments, worst = {}, (0.0, "")
     for name, rf, code, begin, end in plan:
         window = whole_periods_window(end, flo, WINDOW_NS * 1e-9)
+        earlier = (2 * window[0] - window[1], window[0])
         segments[name] = {"rf": rf, "code": code,
                           **{node: phasor(times, waves[node], flo, *window) for node in nodes},
                           **{side: window_mean(times, sinks[side], *window) for side in sinks}}
+        # the PTRIM segments give the LO path alone
+        used = LO_PATH_NODES if name.startswith("ptrim") else nodes
+        for node in used:
+            moved = unsettled(segments[name][node], phasor(times, waves[node], flo, *earlier), SETTLED_FLOOR_V)
+            worst = max(worst, (moved, f"{node} in {name}"))
+        for side in [] if name.startswith("ptrim") else sinks:
+            moved = unsettled(segments[name][side], window_mean(times, sinks[side], *earlier), SETTLED_FLOOR_A)
+            worst = max(worst, (moved, f"detector {side} current in {name}"))
+    log(f"largest move between the last two windows: {worst[0]:.3g} of the reading, {worst[1]}")
+    if worst[0] > SETTLED_FRACTION:
+        raise ExtractionError(f"{worst[1]} moved by {worst[0]:.3g} of itself over its last {WINDOW_NS} ns, "
+                              f"against {SETTLED_FRACTION}")
     quiescent = {side: float(sinks[side][0]) for side in sinks}
     log(f"front-end transient, {plan[-1][4] * 1e9:.0f} ns: {time.process_time() - start:.1f} s")
     return segments, quiescent

@@ -9,6 +9,10 @@ ERRORS = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation interrupted|timestep 
                     r"no such vector|unable to find definition|too (few|many) parameters|could not find a valid modelname")
 
 
+PAUSED = re.compile(r"condition met: stop")
+INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -57,12 +61,18 @@ class Ngspice:
             if line and not line.startswith("*"):
                 self.command(line)
 
-    def command(self, text):
+    def command(self, text, paused=False):
+        """Run one command. With paused, the run must end at a breakpoint set by stop, whose interruption is no error."""
         start = len(self.lines)
         self.log.write(f"> {text}\n")
         if self.lib.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused '{text}'")
-        bad = [line for line in self.lines[start:] if ERRORS.search(line)]
+        lines = self.lines[start:]
+        if paused:
+            if not any(PAUSED.search(line) for line in lines):
+                raise SimulationError(f"'{text}' did not stop at its breakpoint")
+            lines = [line for line in lines if not INTERRUPTED.search(line)]
+        bad = [line for line in lines if ERRORS.search(line)]
         if bad:
             self.log.flush()
             raise SimulationError(f"'{text}': {bad[0].strip()}")

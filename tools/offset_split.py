@@ -121,7 +121,7 @@ def measure(group):
     result = {}
     if group == "total":
         sweep = trim.dc_sweep(spice, flo)
-        result["on"], result["code"], result["trimmed"] = trim.trimmed_offsets(
+        result["on"], result["code"], result["trimmed"], _ = trim.trimmed_offsets(
             spice, flo, vdd, lambda offset: trim.chosen_code(offset, sweep))
     else:
         trim.set_code(spice, trim.MID_CODE, vdd)

@@ -240,3 +240,12 @@ def test_beat_window_holds_whole_periods():
     assert (start, end) == (pytest.approx(30e-9), pytest.approx(30e-9 + 1e-6))
     start, end = model.beat_window(10e6)
     assert end - start == pytest.approx(100e-9)
+
+
+def test_unsettled_is_the_move_as_a_fraction_of_the_reading():
+    assert model.unsettled(1.0e-3, 1.02e-3, 0.01e-3) == pytest.approx(0.02)
+    assert model.unsettled(1.02e-3, 1.0e-3, 0.01e-3) == pytest.approx(0.02 / 1.02)
+    assert model.unsettled(0.05e-3 + 0.02e-3j, 0.04e-3, 0.1e-3) == 0.0
+    assert model.unsettled(0.3e-3, 0.1e-3, 0.1e-3) == pytest.approx(2 / 3)
+    with pytest.raises(ValueError):
+        model.unsettled(math.nan, 1.0, 0.1)

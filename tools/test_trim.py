@@ -250,12 +250,76 @@ def test_pwl_text_keeps_every_point_across_lines():
     assert max(len(line) for line in text.split("\n")) < 200
 
 
-def test_trimmed_offsets_run_again_only_when_the_code_moves(monkeypatch):
-    runs = []
-    monkeypatch.setattr(trim, "set_code", lambda spice, code, vdd: runs.append(code))
-    monkeypatch.setattr(trim, "lo_on_offset", lambda spice, flo: 0.004 if runs[-1] == trim.MID_CODE else -0.0002)
-    assert trim.trimmed_offsets(None, 2.4e9, 1.2, lambda raw: trim.MID_CODE - 3) == (0.004, trim.MID_CODE - 3, -0.0002)
-    assert runs == [trim.MID_CODE, trim.MID_CODE - 3]
-    runs.clear()
-    assert trim.trimmed_offsets(None, 2.4e9, 1.2, lambda raw: trim.MID_CODE) == (0.004, trim.MID_CODE, 0.004)
-    assert runs == [trim.MID_CODE]
+def exponential(level, start, tau, end, points=20000):
+    times = [end * index / points for index in range(points + 1)]
+    return times, [level + (start - level) * math.exp(-time / tau) for time in times]
+
+
+def test_window_levels_step_back_by_half_the_gap():
+    period = 1 / 0.9e9
+    times, values = exponential(0.0, 1e-3, 1e-6, 100e-9)
+    levels = trim.window_levels(times, values, period, 100e-9)
+    assert len(levels) == 3 and levels[0] < levels[1] < levels[2]
+    for level, end in zip(levels, (100e-9, 90e-9, 80e-9)):
+        centre = end - math.floor(trim.AVERAGE_NS * 1e-9 / period) * period / 2
+        assert level == pytest.approx(1e-3 * math.exp(-centre / 1e-6), rel=1e-4)
+
+
+def test_a_read_that_still_moves_is_not_settled():
+    assert trim.settled([1.000e-3, 1.010e-3, 1.019e-3]) == pytest.approx(1.000e-3)
+    assert trim.settled([1.019e-3, 1.010e-3, 1.000e-3]) == pytest.approx(1.019e-3)
+    assert trim.settled([1.000e-3, 1.030e-3, 1.000e-3]) is None
+    assert trim.settled([1.000e-3, 0.990e-3, 0.970e-3]) is None
+    assert trim.settled([0.970e-3, 0.990e-3, 1.000e-3]) is None
+
+
+class PausedSpice:
+    """Stands in for ngspice: a run that follows an exponential towards a level set by the code."""
+
+    def __init__(self, levels, tau):
+        self.levels, self.tau, self.lines, self.commands, self.code = levels, tau, [], [], None
+        self.log = open("/dev/null", "w")
+        self.points, self.last, self.value = [], 0.0, 0.0
+
+    def command(self, text, paused=False):
+        self.commands.append(text)
+        if text.startswith("alter vc6"):
+            self.code = "high" if text.endswith(" 0") is False and float(text.split("=")[1]) > 0 else "low"
+        if text.startswith("stop when time >"):
+            self.stop = float(text.split(">")[1])
+        if text.startswith("tran") or text == "resume":
+            target, end = self.levels[self.code], self.stop
+            step = (end - self.last) / 2000
+            times = [self.last + step * index for index in range(1, 2001)]
+            start = self.value
+            self.points += [(time, target + (start - target) * math.exp(-(time - self.last) / self.tau)) for time in times]
+            self.last, self.value = end, self.points[-1][1]
+            if not self.points or self.points[0][0] != 0.0:
+                self.points.insert(0, (0.0, start))
+
+    def vector(self, name):
+        if name == "time":
+            return [time for time, _ in self.points]
+        return [value if name == "v(outp)" else 0.0 for _, value in self.points]
+
+
+def test_trimmed_offsets_read_both_codes_in_one_run():
+    spice = PausedSpice({"high": 4e-3, "low": -0.2e-3}, 1.5e-9)
+    raw, code, trimmed, lasted = trim.trimmed_offsets(spice, 0.9e9, 1.2, lambda raw: trim.MID_CODE - 3)
+    assert raw == pytest.approx(4e-3, abs=1e-6)
+    assert (code, trimmed) == (trim.MID_CODE - 3, pytest.approx(-0.2e-3, abs=1e-6))
+    assert lasted == pytest.approx((trim.RAW_WAIT_NS + trim.TRIM_WAIT_NS) * 1e-9)
+    assert sum(text.startswith("tran") for text in spice.commands) == 1
+    assert spice.commands.count("resume") == 1
+
+
+def test_trimmed_offsets_stop_at_mid_code():
+    spice = PausedSpice({"high": 4e-3, "low": -0.2e-3}, 1.5e-9)
+    assert trim.trimmed_offsets(spice, 0.9e9, 1.2, lambda raw: trim.MID_CODE)[1:3] == (trim.MID_CODE, pytest.approx(4e-3, abs=1e-6))
+    assert "resume" not in spice.commands
+
+
+def test_a_read_that_has_not_settled_fails_the_run():
+    spice = PausedSpice({"high": 4e-3, "low": 0.0}, 40e-9)
+    with pytest.raises(ValueError, match="still moved"):
+        trim.trimmed_offsets(spice, 0.9e9, 1.2, lambda raw: trim.MID_CODE - 3)

@@ -11,8 +11,13 @@ from pathlib import Path
 CODES = 128
 MID_CODE = 64
 BITS = 7
-SETTLE_NS = 40
+LO_V = 0.2
 AVERAGE_NS = 10
+# each LO-on read must agree within SETTLED_READ_V with the same windows 10 and 20 ns earlier, or the run fails
+RAW_WAIT_NS = 180
+TRIM_WAIT_NS = 100
+SETTLE_GAP_NS = 20
+SETTLED_READ_V = 20e-6
 FIRST_HOLD_NS = 40
 HOLD_NS = 40
 HOLD_PER_BIT_NS = 8
@@ -22,7 +27,7 @@ EDGE_NS = 2
 SWEEP_STEP_NS = 5
 # as in benches/lo_timestep.spice; against 40 points a period, the LO-on offset of one sample moved by 20 uV or less
 # (typ at 2.4 GHz, slow_cold)
-POINTS_PER_PERIOD = 14
+POINTS_PER_PERIOD = int(os.environ.get("TRIM_POINTS", 14))
 FALLBACK = "transient op started"
 
 
@@ -146,10 +151,11 @@ cloadn outn 0 2p
 """
 
 
-def set_code(spice, code, vdd):
-    """A fixed code from here on. The staircase is cut to zero for good."""
+def set_code(spice, code, vdd, running=False):
+    """A fixed code from here on. The staircase is cut to zero for good, unless a paused run has cut it already."""
     for bit, value in enumerate(code_bits(code)):
-        spice.command(f"alter @vs{bit}[pwl] = [ 0 0 1 0 ]")
+        if not running:
+            spice.command(f"alter @vs{bit}[pwl] = [ 0 0 1 0 ]")
         spice.command(f"alter vc{bit} dc = {vdd * value}")
 
 
@@ -182,25 +188,74 @@ def output(spice):
     return times, [p - n for p, n in zip(spice.vector("v(outp)"), spice.vector("v(outn)"))]
 
 
-def lo_on_offset(spice, flo):
-    step = 1 / (POINTS_PER_PERIOD * flo)
-    spice.command(f"alter @vlo[sin] = [ 0 0.2 {flo} ]")
-    end = (SETTLE_NS + AVERAGE_NS) * 1e-9
-    spice.command("save v(outp) v(outn)")
-    analysis(spice, f"tran {step:.4g} {end:.4g} 0 {step:.4g}")
-    return cycle_mean(*output(spice), 1 / flo, end)
+def window_levels(times, values, period, end):
+    """The means over the last whole LO periods before end, and before end less SETTLE_GAP_NS / 2 and SETTLE_GAP_NS."""
+    return [cycle_mean(times, values, period, end - shift * SETTLE_GAP_NS * 1e-9 / 2) for shift in (0, 1, 2)]
 
 
-def trimmed_offsets(spice, flo, vdd, choose):
-    """The LO-on offset at mid code, and again at the code that choose picks for it. Each run starts from its
-    own operating point, because a code changed with the LO on keeps settling for longer than the first run."""
+def settled(levels):
+    """The latest of the window means once they agree within SETTLED_READ_V, or None while they still move."""
+    return levels[0] if max(levels) - min(levels) <= SETTLED_READ_V else None
+
+
+class LoOn:
+    """One transient with the LO switched on at time zero. It pauses at each read, so that a code changed there
+    settles from the LO-on state rather than from a new operating point. Every pause and resume disturbs the
+    integration by some 50 uV, which decays within about 40 ns, so a read is never extended by pausing again."""
+
+    def __init__(self, spice, flo, longest_ns):
+        self.spice, self.flo, self.now = spice, flo, 0.0
+        step = 1 / (POINTS_PER_PERIOD * flo)
+        spice.command(f"alter @vlo[sin] = [ 0 {LO_V} {flo} ]")
+        spice.command("save v(outp) v(outn)")
+        self.tran = f"tran {step:.4g} {longest_ns * 1e-9:.4g} 0 {step:.4g}"
+        self.started = False
+
+    def run_to(self, end):
+        self.spice.command(f"stop when time > {end:.6g}")
+        if self.started:
+            self.spice.command("resume", paused=True)
+        else:
+            self.started = True
+            start = len(self.spice.lines)
+            self.spice.command("option gminsteps=0")
+            self.spice.command(self.tran, paused=True)
+            if any(FALLBACK in line.lower() for line in self.spice.lines[start:]):
+                self.spice.command("option gminsteps=1")
+                self.spice.command(f"stop when time > {end:.6g}")
+                self.spice.command(self.tran, paused=True)
+        self.spice.command("delete all")
+        self.now = end
+
+    def read(self, wait_ns):
+        """The offset wait_ns from now, which must have settled."""
+        end = self.now + wait_ns * 1e-9
+        self.run_to(end)
+        levels = window_levels(*output(self.spice), 1 / self.flo, end)
+        self.spice.log.write(f"read at {end * 1e9:.0f} ns: " + " ".join(f"{level * 1e3:.4f}" for level in levels) + " mV\n")
+        level = settled(levels)
+        if level is None:
+            raise ValueError(f"the LO-on offset at {end * 1e9:.0f} ns still moved by {(max(levels) - min(levels)) * 1e6:.0f} uV "
+                             f"over {SETTLE_GAP_NS} ns, against {SETTLED_READ_V * 1e6:.0f} uV")
+        return level
+
+
+def lo_on_offset(spice, flo, wait_ns=RAW_WAIT_NS):
+    return LoOn(spice, flo, wait_ns + 1).read(wait_ns)
+
+
+def trimmed_offsets(spice, flo, vdd, choose, raw_wait_ns=RAW_WAIT_NS, trim_wait_ns=TRIM_WAIT_NS):
+    """The LO-on offset at mid code, then, in the same run, at the code that choose picks for it, and how long the
+    run lasted."""
     set_code(spice, MID_CODE, vdd)
-    raw = lo_on_offset(spice, flo)
+    run = LoOn(spice, flo, raw_wait_ns + trim_wait_ns + 1)
+    raw = run.read(raw_wait_ns)
     code = choose(raw)
     if code == MID_CODE:
-        return raw, code, raw
-    set_code(spice, code, vdd)
-    return raw, code, lo_on_offset(spice, flo)
+        return raw, code, raw, run.now
+    set_code(spice, code, vdd, running=True)
+    trimmed = run.read(trim_wait_ns)
+    return raw, code, trimmed, run.now
 
 
 def dc_sweep(spice, flo):
@@ -213,8 +268,13 @@ def dc_sweep(spice, flo):
 
 
 def main():
+    import argparse
     from ngspice import Ngspice
 
+    parser = argparse.ArgumentParser(description="offset trim of one mismatch sample")
+    parser.add_argument("--raw-ns", type=float, default=RAW_WAIT_NS, help="LO-on time before the untrimmed read")
+    parser.add_argument("--trim-ns", type=float, default=TRIM_WAIT_NS, help="time after the code change before the trimmed read")
+    arguments = parser.parse_args()
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         vdd, flo = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_FLO"])
@@ -228,14 +288,17 @@ def main():
     spice.command(f"source {path}")
     sweep = dc_sweep(spice, flo)
     spice.log.write(f"cpu {time.process_time():.1f} s after the sweep\n")
-    raw, code, trimmed = trimmed_offsets(spice, flo, vdd, lambda offset: chosen_code(offset, sweep))
-    spice.log.write(f"cpu {time.process_time():.1f} s after the untrimmed and trimmed offsets\n")
+    raw, code, trimmed, lasted = trimmed_offsets(spice, flo, vdd, lambda offset: chosen_code(offset, sweep),
+                                                 arguments.raw_ns, arguments.trim_ns)
+    cpu = time.process_time()
+    spice.log.write(f"cpu {cpu:.1f} s after the untrimmed and trimmed offsets\n")
     spice.log.write("sweep, mV at each code\n" + "\n".join(f"{index} {value * 1e3:.4f}" for index, value in enumerate(sweep)) + "\n")
     spice.close()
 
     lsb = (sweep[-1] - sweep[0]) / (CODES - 1)
     for name, value in (("raw_mv", raw * 1e3), ("trimmed_mv", trimmed * 1e3), ("range_mv", trim_range(sweep) * 1e3),
-                        ("step_mv", largest_step(sweep) * 1e3), ("lsb_mv", lsb * 1e3), ("code", code)):
+                        ("step_mv", largest_step(sweep) * 1e3), ("lsb_mv", lsb * 1e3), ("code", code),
+                        ("lo_on_ns", lasted * 1e9), ("cpu_s", cpu)):
         print(f"{name} = {value:.6g}")
 
 

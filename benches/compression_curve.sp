@@ -1,0 +1,85 @@
+sixport_i gain against RF level and input 1 dB compression, 20 MHz beat, LO -10 dBm
+.include ../circuits/sixport_i.spice
+.include trim_pins.spice
+.include lo_timestep.spice
+.param flo=2.4e9 fbeat=20e6 arf=0.02
+.csparam flo={flo}
+.csparam fbeat={fbeat}
+
+vdd vdd 0 {vdd}
+xdut vdd 0 lo rf outp outn p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 sixport_i
+xpins p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 trim_pins ptrim=64 atrim=64
+
+vlo los 0 dc 0 sin(0 0.2 {flo})
+rlo los lo 50
+vrf rfs 0 dc 0 sin(0 {arf} {flo+fbeat})
+rrf rfs rf 50
+
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(outp) v(outn)
+let tstep = 1/(lo_points*flo)
+set tstep = $&tstep
+
+* gain over one beat period at each level from -30 dBm up, until it has fallen by 1 dB, settled when the period
+* 10 ns later agrees within 0.05 dB; the levels and gains are kept as lists because every run starts a new plot
+set unsettled = 0
+set swept = ( )
+set gains = ( )
+foreach level -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
+  let arf = 0.02*10^(($level + 30)/20)
+  set arf = "$&arf"
+  alterparam arf = $arf
+  reset
+  tran $tstep 80n 0 $tstep
+  let tone_signal = v(outp) - v(outn)
+  let tone_f = fbeat
+  let tone_from = 20n
+  let tone_to = 70n
+  source $ROOT/benches/measure/tone.ngs
+  let gain = 20*log10(tone_amp/$arf)
+  let tone_from = 30n
+  let tone_to = 80n
+  source $ROOT/benches/measure/tone.ngs
+  let settle_now = 20*log10(tone_amp/$arf)
+  let settle_before = gain
+  let settle_limit = 0.05
+  source $ROOT/benches/measure/settled.ngs
+  echo level $level gain $&gain moved $&settle_moved
+  if settle_ok = 0
+    set unsettled = 1
+  end
+  set swept = ( $swept $level )
+  set gains = ( $gains "$&gain" )
+  if $#gains = 1
+    set first_gain = "$&gain"
+  end
+  let fall = gain - $first_gain
+  if fall <= -1
+    break
+  end
+end
+
+let sweep_level = vector($#swept)
+let sweep_gain = vector($#swept)
+let index = 0
+foreach level $swept
+  let sweep_level[index] = $level
+  let index = index + 1
+end
+let index = 0
+foreach gain $gains
+  let sweep_gain[index] = $gain
+  let index = index + 1
+end
+source $ROOT/benches/measure/p1db_sweep.ngs
+echo "p1db_reached = $&sweep_reached"
+if $unsettled = 0
+  echo "p1db_dbm = $&sweep_p1db"
+else
+  echo "p1db_dbm = unsettled"
+end
+.endc
+.end
