@@ -26,16 +26,23 @@ Testbenches
    * - beat
      - 130 ns transient of the whole channel with a 10 MHz beat. The beat is the Fourier component over the last
        whole beat period, and the ripple at f_LO over the same window, which holds whole LO periods in both bands.
-     - baseband_output
+       The least VDS - VDSAT of the amplifier's tail XM5 over the same window is printed as its headroom. The LO
+       level at the pin is a parameter (-10 dBm unless a row sets it).
+     - baseband_output, and the own rows amp_headroom (both bands, four corners) and baseband_mismatch (10
+       samples at slow_hot, 2.4 GHz)
    * - trim
      - ``tools/trim.py``, one ngspice process a sample. Every ATRIM code is stepped with the LO off as one staircase
        in binary order, each code held 40 ns plus 8 ns for every extra bit that switches. The LO-on offset is
        measured at code 64, the code that cancels it is chosen, and the LO-on offset is measured again at that code
-       (skipped when it is 64). An LO-on offset is the mean of OUTP - OUTN over the whole LO periods in the 10 ns
-       after 40 ns of settling. A step that moves by more than 50 uV in its last 5 ns fails the run. Operating
-       points skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.
-       The amplifier's input common mode is still settling at 50 ns, which read the trimmed offset of one sample
-       about 0.25 mV low at slow_cold (failure notes, pending).
+       (skipped when it is 64). Both LO-on offsets come from one transient with the LO switched on at time zero,
+       paused at each read (the code is changed at the pause). An LO-on offset is the mean of OUTP - OUTN over the
+       whole LO periods in the 10 ns before its read, 180 ns after the LO is switched on for the untrimmed offset
+       and 100 ns after the code change for the trimmed one. Each read must agree within 20 uV with the same
+       window 10 and 20 ns earlier, or the run fails, so a tail of 50 ns can leave no more than about 0.06 mV. A
+       step of the staircase that moves by more than 50 uV in its last 5 ns fails the run as well. Operating points
+       skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.
+       ``make trim-settling`` compares the figures of 20 samples at slow_cold and 0.9 GHz with those of the same
+       samples read at 200 ns (``runs/trim-settling.txt``).
      - offset_untrimmed, offset_trimmed, trim_range, trim_step
    * - drift
      - ``tools/drift.py``, one ngspice process a sample at 2.4 GHz. The code is chosen at 27 C as in the trim
@@ -53,15 +60,19 @@ Testbenches
        only. The figure is the largest step at the three major carries, over 5 mismatch samples.
      - phase_carry_step (own row)
    * - isolation
-     - 25 ns transient with the LO on and the RF pin into 50 ohm. The LO at the RF pin is taken over the last 20 LO
-       periods.
+     - Transient with the LO on and the RF pin into 50 ohm, 12 ns plus 20 LO periods long and at least 25 ns. The
+       LO at the RF pin is taken over the last 20 LO periods, and its last 10 periods must agree with the 10 before
+       within 3%, or the figure reads unsettled.
      - isolation, and over 20 mismatch samples at typ, isolation_mismatch (own row)
    * - compression
-     - 70 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. P1dB is interpolated in dB. When the gain has
-       not fallen by 1 dB at -17 dBm, -17 dBm is printed as a lower bound.
+     - 80 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. The gain is taken over the beat period from 20
+       to 70 ns, and the same period 10 ns later must agree within 0.05 dB, or the figure reads unsettled. P1dB is
+       interpolated in dB. When the gain has not fallen by 1 dB at -17 dBm, -17 dBm is printed as a lower bound.
+       ``make compression-curve`` steps the RF from -30 dBm in 2 dB steps until the gain has fallen by 1 dB, at typ
+       and slow_hot in both bands, with the same check.
      - compression
    * - supply
-     - Mean VDD current over 10 ns with the LO and the RF on.
+     - Mean VDD current over 10 ns with the LO and the RF on. Its two halves must agree within 0.1 mA.
      - supply_current
    * - demod
      - An alignment run measures the output with the RF off and with a carrier at f_LO at 0 and 90 degrees, and
@@ -70,7 +81,10 @@ Testbenches
      - function_typical, function
    * - loop
      - The difference amplifier with its bias block. Both loops are broken at the amplifier outputs by Tian's
-       method, with 2 pF on each output and the virtual-ground capacitors in place. The closed-loop transimpedance
+       method, with 2 pF on each output and the virtual-ground capacitors in place. Each input carries copies of the
+       detector's M5 and M6 at their LO-on operating point, with 30 fF of wire. The M5 copies draw the M6 current
+       plus the detectors' extra DC current with the LO on at 0.9 GHz, taken from the fall of the amplifier inputs
+       in the channel over R_F: 25 uA at 27 C, 16 uA at 85 C, 24 uA at -20 C and 1.08 V, 32 uA at -20 C and 1.32 V. The closed-loop transimpedance
        and bandwidth and the ripple for 40 uA of antiphase LO current are printed beside. A phase that leads at the
        crossing is wrapped below zero, so a loop that has turned into positive feedback reads as a negative margin.
      - stability_differential, stability_common_mode
@@ -119,6 +133,52 @@ schematic. The offset split (``tools/offset_split.py``) has no row either. ``mak
 samples at typ and fast_cold and records it in ``runs/offset-split.txt``. It is described with the error budget in
 the datasheet.
 
+Measures in the decks
+---------------------
+
+The formulas that the decks apply to their waveforms are ngspice scripts in ``benches/measure/``, which each deck
+runs with ``source`` after setting their inputs. Every script is also run by a known-answer deck in
+``tools/known/`` on ideal signals, and ``tools/test_deck_measures.py`` (``make test``) checks the answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Script
+     - Measure
+     - Known answer
+   * - ``tone.ngs``
+     - peak amplitude of one frequency by integration over whole periods (beat, ripple, LO leak, compression gain)
+     - a 3 mV beat and a 1 mV ripple on an offset, within 0.5%
+   * - ``tone_mean.ngs``
+     - amplitude and phase of one frequency over a linearized run of whole periods (phase testbenches)
+     - 2 mV at +30 degrees, and a tone at -166 degrees
+   * - ``phase_step.ngs``
+     - size of a phase step the short way round (phase range and step)
+     - 179 to -179 degrees in both orders, a half turn, rising and falling steps
+   * - ``isolation.ngs``
+     - LO at the pin over the LO leak, in dB
+     - 1 mV of leak gives 40 dB
+   * - ``p1db.ngs``, ``p1db_sweep.ngs``
+     - 1 dB compression interpolated in dB from three levels, and from a sweep
+     - falls between and below the levels, gain that first rises, a sweep that ends first
+   * - ``tian_voltage.ngs``, ``tian_margin.ngs``
+     - loop gain by Tian's method, crossover, gain at 1 kHz and phase margin
+     - ideal loops with two poles (56 degrees) and three poles (a negative margin)
+   * - ``eye.ngs``
+     - eye opening and bits on the wrong side of the threshold
+     - an open eye, and one with two bits wrong
+   * - ``headroom.ngs``
+     - least VDS - VDSAT over a window
+     - a 50 mV dip, and the window after it
+   * - ``settled.ngs``
+     - whether a reading agrees with the same reading taken earlier
+     - both orders, inside and outside the limit
+   * - ``code_levels.ngs``, ``phase_of.ngs``
+     - pin levels of a binary code, and the phase of an AC result in degrees
+     - code 77 and code 64 weighed back, and phases in the second and fourth quadrants
+
+
 Model
 -----
 
@@ -152,11 +212,12 @@ written by ``make model-params``.
    * - whole channel, LO off: operating point, AC, ``.noise``, operating points at ATRIM 0 and 127
      - transimpedance and low pass (fitted from 1 to 100 MHz), output offset, ATRIM step, noise density
      - 3 to 4
-   * - channel without the difference amplifier, virtual grounds held at their operating point, 60 ns transient
-       at LO -10 dBm: the LO alone, coherent RF at -30 and -17 dBm at 0, 90, 180 and 270 degrees, PTRIM 0 and 127
+   * - channel without the difference amplifier, virtual grounds held at their operating point, 116 ns transient
+       at LO -10 dBm: the LO alone for 10 ns, coherent RF at -30 and -17 dBm at 0, 90, 180 and 270 degrees for 12 ns
+       each, PTRIM 0 and 127 for 5 ns each
      - balun, lobuf, combiner and detector-gate gains under the LO, the detector law fitted to the currents at the
        measured gate envelopes (the slope weighted from opposite phases), quiescent and LO-on detector currents
-     - 15 to 16
+     - 27 (fast_cold, run alone)
    * - Verilator build of the model and ``model/model_top.sv``, once for every sign-off run by ``make model``
      - none
      - 12 (wall), outside the testbench
@@ -164,7 +225,10 @@ written by ``make model-params``.
      - none
      - 39
 
-Each phasor is read over the whole LO periods in the last 2 ns of its segment, on the simulator's own points. The
+Each phasor is read over the whole LO periods in the last 2 ns of its segment, on the simulator's own points. Every
+reading that the fit uses must agree with the same reading over the 2 ns before within 1% (or within 0.2 mV and 0.1
+uA), or the model testbench fails. The detector currents follow a step of the RF phase through their gate bias in
+some 7 ns, so the RF segments last 12 ns. The
 model's beat (noise off, as in the transient) and the transistor beat are read over the same 100 ns of whole beat
 periods. The testbench prints ``amp_mv``, ``transistor_mv`` and ``error_db``, the model against the transistors in
 dB with its sign. The locked row model_agreement holds it at 1 dB or less, and the own row model_agreement_low at -1

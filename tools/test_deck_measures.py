@@ -130,3 +130,11 @@ def test_headroom_is_the_least_margin_in_the_window(tmp_path):
     figures = run_deck("headroom.sp", tmp_path)
     assert figures["dip_mv"] == pytest.approx(50.0, abs=0.1)
     assert figures["after_dip_mv"] == pytest.approx(150.0 - 100 * math.exp(-36), abs=0.1)
+
+
+def test_code_levels_and_ac_phase(tmp_path):
+    figures = run_deck("code_levels.sp", tmp_path)
+    assert figures["code_77"] == pytest.approx(1.2 * 77)
+    assert figures["code_64"] == pytest.approx(1.2 * 64)
+    assert figures["second_quadrant_deg"] == pytest.approx(135.0)
+    assert figures["fourth_quadrant_deg"] == pytest.approx(math.degrees(math.atan2(-2, 1)))
