@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was written, by reading and hand calcul
 the plan alone. A second reading of the plan added the cases D1 and D2. The measured first cut and the plan for the
 corners were read again (cases S1 to S5), and the change of the detector that the offset called for was reviewed
 before it was built, by hand and with single-device runs (cases T1 to T3). Cases K1 to K3 were found while the
-corners were closed, and L1 while the trim register was verified. Each finding is kept with its failing case,
+corners were closed, and L1 while the trim register was verified. The signed-off channel was read again for its
+margins (cases U1 to U6), and the plans made for them were reviewed before they were built, by hand calculation and
+short runs (cases V1 to V12 on four plans, W1 to W4 on a second plan for the amplifier's inputs). Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
 2026-12-21), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-21), and the first cut's
@@ -191,3 +193,126 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - The rising csn edge sets the frame flag to the opposite of the one that the shift side has seen, so every
        frame restarts the count.
      - Both sequences in the logic testbench (logic_bench in the sign-off run of commit c0e215b).
+   * - U1
+     - With the LO on, each detector draws 16 to 32 uA more from its amplifier input at 0.9 GHz, so the inputs fall
+       and the tail XM5 keeps 1.2 mV of VDS - VDSAT at slow_cold and 12.5 mV at slow_hot against 100 mV.
+     - S
+     - Not fixed. The loop testbench now loads the inputs with copies of M5 and M6 at their LO-on point, and the
+       beat testbench prints the tail headroom. Three sizings of the lift and a resistive lift were tried (V4 to
+       V6, W1 to W3). At slow_hot no input level serves both the tail and the PMOS sources on the same node.
+     - Own row amp_headroom (pending), ``runs/diffamp_lift_attempts.md``.
+   * - U2
+     - The combiner's load current is the small difference of two unrelated mirrors.
+     - M
+     - A common-mode loop on S1 and S2 was built and measured (87 to 91 degrees, start-up 1.13 us), but it cost 7%
+       of beat through its sense load and did not narrow the mismatch spread, so it was not kept.
+     - Own row baseband_mismatch on the committed combiner, ``runs/combiner_attempts.md``.
+   * - U3
+     - The LO at the combiner gates is 36 to 120 mV over the corners, bands, end codes and an LO of -13 to -7 dBm,
+       against 75 to 95 mV, because the LO path is linear and rolls off at 2.4 GHz.
+     - S
+     - Not fixed. Limiting stages after lobuf were studied (V9 to V12 rule out a levelling loop).
+     - ``benches/lo_at_gates.sp`` and ``runs/lo_drive_attempts.md``, pending rows lo_at_gates, side_current and
+       baseband_lo_range.
+   * - U4
+     - The ATRIM unit current rises with temperature while the detector gain falls, so the trimmed offset drifts.
+     - M
+     - Not fixed (V7, V8 on the first plan). A reference that falls with K is studied.
+     - Stretch row offset_drift (pending), ``runs/atrim_reference_attempts.md``.
+   * - U5
+     - The trimmed offset was read 40 to 50 ns after the LO was switched on, before it settled.
+     - S
+     - Every LO-on reading of the trim, isolation, compression, supply and model testbenches is checked for
+       settling and fails its run while it still moves. The trim testbench reads at 180 ns and 120 ns after the
+       code change. The slow part is the amplifiers' input common mode (about 40 ns, R_F with 7.5 pF a side), not
+       the combiner's gate bias, which five variants left unchanged.
+     - The settling checks in every sign-off run, ``runs/trim-settling.txt``, ``runs/combiner_attempts.md``.
+   * - U6
+     - The formulas in the decks had no known-answer test.
+     - M
+     - Each formula is a script in ``benches/measure/`` run by its deck and by a known-answer deck.
+     - ``make test`` (``tools/test_deck_measures.py``).
+   * - V1
+     - A common-mode loop holding the combiner's drains 0.25 V below VDD leaves the load PMOS 0.14 V at the LO
+       peak at slow_hot and 2.4 GHz, and the beat falls to about 8 mV.
+     - S
+     - The loop holds today's drop, 7/15 of VDD.
+     - ``runs/combiner_attempts.md`` (not kept, U2).
+   * - V2
+     - With the gate-bias replica fed from PB, the loop has a second stable state with the combiner off.
+     - S
+     - The replica is fed from its own fixed diode, and a start-up testbench was run.
+     - ``runs/combiner_attempts.md`` (not kept, U2).
+   * - V3
+     - The loop's crossover is near 100 MHz, not 1 to 3 MHz, with the common-mode node resistance of 620 ohm.
+     - M
+     - Margin measured at the four corners, 87 to 91 degrees.
+     - ``runs/combiner_attempts.md`` (not kept, U2).
+   * - V4
+     - The PMOS lift sources cannot give the 64 uA that a servo would ask at slow_cold.
+     - S
+     - No servo was built. The lift was widened four times in the attempts.
+     - ``runs/diffamp_lift_attempts.md``.
+   * - V5
+     - Inputs held at VDD/2 + 0.15 V leave the tail 77 mV at slow_hot.
+     - S
+     - No servo was built (U1).
+     - ``runs/diffamp_lift_attempts.md``.
+   * - V6
+     - A lift servo crosses over near 14 MHz with a second pole at 5.3 MHz (21 degrees), and a stable one must
+       cross at 1 MHz or less, which would stretch every LO-on reading to microseconds.
+     - S
+     - No servo was built.
+     - ``runs/diffamp_lift_attempts.md``.
+   * - V7
+     - A gm times dV reference from the constant-gm bias still rises +0.28%/C.
+     - S
+     - The reference must fall with K at about -0.5%/C.
+     - ``runs/atrim_reference_attempts.md``.
+   * - V8
+     - That reference leaves an LSB of 0.50 mV at slow_cold, under the 0.55 mV window, and would load VBN.
+     - M
+     - The LSB is set for 1.2 mV at typ and printed at every corner, from a local replica in ATRIM.
+     - ``runs/atrim_reference_attempts.md``.
+   * - V9
+     - A levelling loop with a rectifier scaled from the bias current holds 64.9 to 100.7 mV over the corners.
+     - S
+     - No levelling loop was built.
+     - ``runs/lo_drive_attempts.md``.
+   * - V10
+     - lobuf would need 7.6 to 9.8 mA at slow_cold, 2.4 GHz, -13 dBm to reach 75 mV, over the headroom and the
+       supply current.
+     - S
+     - No levelling loop was built. The missing gain is sought in a limiting stage.
+     - ``runs/lo_drive_attempts.md``.
+   * - V11
+     - A levelling loop winds up in every LO-off operating point, and every LO-on reading would wait about 1 us.
+     - S
+     - Only drives without a slow state are studied.
+     - ``runs/lo_drive_attempts.md``.
+   * - V12
+     - A rectifier at M5's size adds 27 fF to each combiner gate.
+     - M
+     - No levelling loop was built.
+     - ``runs/lo_drive_attempts.md``.
+   * - W1
+     - A resistive lift leaves the tail 96.3 mV at ss with fast passives, 85 C, 1.08 V, 0.9 GHz.
+     - S
+     - Not built (U1).
+     - ``runs/diffamp_lift_attempts.md``.
+   * - W2
+     - A resistive lift puts the ATRIM MSB source and M6 in triode with the LO off at slow_hot, and the LO-off
+       sweep then mispredicts the LO-on trim by 1.30 mV.
+     - S
+     - Not built (U1).
+     - ``runs/diffamp_lift_attempts.md``.
+   * - W3
+     - The pair's offset reaches the output through a noise gain of 1.7, 2.14 mV at 1 sigma against 2.0 mV.
+     - M
+     - Not built (U1).
+     - ``runs/diffamp_lift_attempts.md``.
+   * - W4
+     - The resistive lift's record was taken on other resistor sizes and without the crossings at 0.9 GHz.
+     - M
+     - Not built (U1).
+     - ``runs/diffamp_lift_attempts.md``.

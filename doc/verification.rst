@@ -37,7 +37,7 @@ Testbenches
        (skipped when it is 64). Both LO-on offsets come from one transient with the LO switched on at time zero,
        paused at each read (the code is changed at the pause). An LO-on offset is the mean of OUTP - OUTN over the
        whole LO periods in the 10 ns before its read, 180 ns after the LO is switched on for the untrimmed offset
-       and 100 ns after the code change for the trimmed one. Each read must agree within 20 uV with the same
+       and 120 ns after the code change for the trimmed one. Each read must agree within 20 uV with the same
        window 10 and 20 ns earlier, or the run fails, so a tail of 50 ns can leave no more than about 0.06 mV. A
        step of the staircase that moves by more than 50 uV in its last 5 ns fails the run as well. Operating points
        skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.

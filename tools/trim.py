@@ -15,7 +15,7 @@ LO_V = 0.2
 AVERAGE_NS = 10
 # each LO-on read must agree within SETTLED_READ_V with the same windows 10 and 20 ns earlier, or the run fails
 RAW_WAIT_NS = 180
-TRIM_WAIT_NS = 100
+TRIM_WAIT_NS = 120
 SETTLE_GAP_NS = 20
 SETTLED_READ_V = 20e-6
 FIRST_HOLD_NS = 40
