@@ -447,3 +447,45 @@ to 91 uV. A read is now taken once at a fixed time and fails the run if it has n
 A DC sweep of one code source decoded into the seven ATRIM pins was tried again for the LO-off sweep, on the present
 channel. Every code fell back from source stepping to a transient operating point, and the first sample had not
 finished 39 codes after 12 minutes, so the sweep stays a staircase in one transient.
+
+Common-mode loop on the combiner's drains cost beat
+---------------------------------------------------
+
+A loop that set the combiner's PMOS load sources from the common mode of S1 and S2 (23 kohm sense resistors, a ladder
+on VDD, an error amplifier driving PB, the gate-bias replica on a diode of its own) held the drains at 7/15 of VDD
+with 87 to 91 degrees of margin. The beat fell by about 7% at every corner whatever drop was set, to 12.93 mV at
+slow_hot and 2.4 GHz, because the sense resistors and their long stubs from the bias row load S1 and S2. Over 10
+mismatch samples at slow_hot the beat spanned 10.07 to 13.79 mV, against 11.8 to 16.0 mV over 20 samples without the
+loop, so the load current was not the main term of that spread. The loop was not kept (``runs/combiner_attempts.md``).
+
+No fixed lift serves the amplifier's tail with the LO on
+--------------------------------------------------------
+
+With the LO on, the detectors draw 16 to 32 uA more from each amplifier input at 0.9 GHz, so the inputs fall by 54 to
+85 mV and the tail XM5 keeps 1.2 mV of VDS - VDSAT at slow_cold. A lift four times as strong put the pair in triode
+with the LO off at typ and slow_hot and took the baseband output at slow_hot to 9.80 mV. A resistive lift with wider
+output devices held the tail over 100 mV at the four corners but not at ss with fast passives, 85 C, at 0.9 GHz
+(96.3 mV), and raised the LO-off inputs so far that the ATRIM MSB source and the detector's M6 left saturation. At
+slow_hot the tail needs the LO-on inputs at 0.743 V or more, M6 needs the LO-off inputs at 0.777 V or less, and the
+LO-on fall is 54 mV, so no lift meets both. The row amp_headroom stays on the pending list
+(``runs/diffamp_lift_attempts.md``).
+
+LO-on trim step differs from the LO-off sweep
+---------------------------------------------
+
+The trimmed offset read with the LO on at the chosen code was compared with the untrimmed offset plus the LO-off
+sweep's step to that code, on ten samples at slow_hot, slow_cold and fast_cold. The two agreed within 15 uV in half
+of them and differed by up to 0.38 mV in the others (slow_hot, 0.9 GHz, code 63, across the 63 to 64 carry). The
+DAC sources sit on the amplifier inputs, whose level falls when the LO is switched on, so the LO-on step differs
+from the LO-off one. The trimmed offset is therefore read with the LO on, never added up from the sweep.
+
+LO-on tail outside the combiner
+-------------------------------
+
+The trim testbench's LO-on offset of mismatch samples moved by 0.1 to 0.3 mV between 50 and 200 ns. Five variants of
+the combiner's gate bias (a stiffer replica, a faster loop, XCBN at a quarter, the gate resistors halved) left the
+tail of 35 to 45 ns unchanged. A probe of the same run found the amplifier's input common mode falling from 607 to
+522 mV with a time constant near 40 ns, as the detectors' LO-on draw charges some 7.5 pF a side through R_F, and a
+smaller tail of about 50 ns remains when that common mode is made faster. The trim testbench now reads the untrimmed
+offset 180 ns after the LO is switched on and the trimmed offset 120 ns after the code change, which costs CPU time
+(pending list).

@@ -171,6 +171,9 @@ runs with ``source`` after setting their inputs. Every script is also run by a k
    * - ``headroom.ngs``
      - least VDS - VDSAT over a window
      - a 50 mV dip, and the window after it
+   * - ``side_current.ngs``
+     - least of two side currents over a window, each as a share of its own mean
+     - shares of 0.6 and 0.3, in both orders
    * - ``settled.ngs``
      - whether a reading agrees with the same reading taken earlier
      - both orders, inside and outside the limit

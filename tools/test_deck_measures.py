@@ -138,3 +138,9 @@ def test_code_levels_and_ac_phase(tmp_path):
     assert figures["code_64"] == pytest.approx(1.2 * 64)
     assert figures["second_quadrant_deg"] == pytest.approx(135.0)
     assert figures["fourth_quadrant_deg"] == pytest.approx(math.degrees(math.atan2(-2, 1)))
+
+
+def test_side_current_is_the_lesser_side_in_both_orders(tmp_path):
+    figures = run_deck("side_current.sp", tmp_path)
+    assert figures["least_ratio"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["swapped_ratio"] == pytest.approx(0.3, abs=1e-3)

@@ -128,8 +128,9 @@ with libngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python m
 netgen, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and Python 3
 with NumPy and pytest are needed as well.
 
-On a fresh machine, install what the tests use and run them, including the layout and the whole sign-off of the three
-configurations:
+The test command is `make check`. It builds the layout, the model and the register, prints the pending list, runs
+the unit tests and the known-answer decks of the testbenches' measures (`make test`), and runs the whole sign-off of
+every configuration. On a fresh machine, `.ci/run` installs what the tests use and then runs `make check`:
 
     bash .ci/run
 
@@ -151,7 +152,10 @@ The longer runs are make targets whose results are kept in `runs/`: `make blocks
 corners), `make corners`, `make crossings` (every block's shortest testbench at the crossings of transistors,
 passives, supply and temperature), `make mc` (200 mismatch samples of the trim testbench at typical),
 `make offset-split` (the offset split into its parts, for the error budget), `make model-curves` (the model's
-compression and its output over the RF offset), `make bpsk` (10,000 bits through the model at every corner), and
-`make baseband`, `make phase-codes` and `make staircase` (the datasheet's curves, drawn by `make plots`).
+compression and its output over the RF offset), `make bpsk` (10,000 bits through the model at every corner),
+`make compression-curve` (the transistors' gain against RF level up to the 1 dB point, typ and slow_hot, both
+bands), `make trim-settling` (the trim testbench against the same samples read at 200 ns), and `make baseband`,
+`make phase-codes` and `make staircase` (the datasheet's curves, drawn by `make plots`). Each record's first line
+names the commit and the configuration that made it.
 `make model-params` writes the model's typical parameter file, `tests/cases/model_typ_2p4.params`. The reference
 manual is in `doc/`.
