@@ -34,7 +34,20 @@ let tone_to = 130n
 let tone_f = fbeat
 source $ROOT/benches/measure/tone.ngs
 let amp = 1000*tone_amp
-echo "amp_mv = $&amp"
+
+* settled when the output level drifts across the window by 5% of the beat or less, which moves the beat by 1.6%
+source $ROOT/benches/measure/tone_drift.ngs
+let settle_now = drift_moved
+let settle_before = 0
+let settle_limit = 0.05*tone_amp
+source $ROOT/benches/measure/settled.ngs
+let drift_mv = 1000*drift_moved
+echo "drift_mv = $&drift_mv"
+if settle_ok
+  echo "amp_mv = $&amp"
+else
+  echo "amp_mv = unsettled"
+end
 let tone_f = flo
 source $ROOT/benches/measure/tone.ngs
 let ripple = 1000*tone_amp

@@ -144,3 +144,10 @@ def test_side_current_is_the_lesser_side_in_both_orders(tmp_path):
     figures = run_deck("side_current.sp", tmp_path)
     assert figures["least_ratio"] == pytest.approx(0.3, abs=1e-3)
     assert figures["swapped_ratio"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_drift_under_a_beat_keeps_its_sign(tmp_path):
+    figures = run_deck("tone_drift.sp", tmp_path)
+    assert figures["ramp_uv"] == pytest.approx(400, abs=8)
+    assert abs(figures["flat_uv"]) < 8
+    assert figures["falling_uv"] == pytest.approx(-400, abs=8)

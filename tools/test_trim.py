@@ -265,12 +265,21 @@ def test_window_levels_step_back_by_half_the_gap():
         assert level == pytest.approx(1e-3 * math.exp(-centre / 1e-6), rel=1e-4)
 
 
+def test_residual_of_an_exponential_tail():
+    tail = [1e-3 + 3e-3 * math.exp(-time / 50e-9) for time in (180e-9, 170e-9, 160e-9)]
+    assert trim.residual(tail) == pytest.approx(3e-3 * math.exp(-180 / 50), rel=1e-6)
+    falling = [1e-3 - (value - 1e-3) for value in tail]
+    assert trim.residual(falling) == pytest.approx(trim.residual(tail))
+
+
 def test_a_read_that_still_moves_is_not_settled():
-    assert trim.settled([1.000e-3, 1.010e-3, 1.019e-3]) == pytest.approx(1.000e-3)
-    assert trim.settled([1.019e-3, 1.010e-3, 1.000e-3]) == pytest.approx(1.019e-3)
-    assert trim.settled([1.000e-3, 1.030e-3, 1.000e-3]) is None
-    assert trim.settled([1.000e-3, 0.990e-3, 0.970e-3]) is None
-    assert trim.settled([0.970e-3, 0.990e-3, 1.000e-3]) is None
+    assert trim.settled([1.000e-3, 1.010e-3, 1.019e-3]) is None
+    assert trim.settled([1.000e-3, 1.001e-3, 1.003e-3]) == pytest.approx(1.000e-3)
+    assert trim.settled([1.000e-3, 1.060e-3, 1.000e-3]) is None
+    assert trim.settled([1.000e-3, 1.020e-3, 1.000e-3]) == pytest.approx(1.000e-3)
+    assert trim.settled([1.000e-3, 0.990e-3, 0.985e-3]) is None
+    assert trim.settled([1.000e-3, 1.000e-3, 1.000e-3]) == pytest.approx(1.000e-3)
+    assert trim.settled([1.000e-3, 1.000e-3, 0.800e-3]) is None
 
 
 class PausedSpice:
@@ -320,6 +329,6 @@ def test_trimmed_offsets_stop_at_mid_code():
 
 
 def test_a_read_that_has_not_settled_fails_the_run():
-    spice = PausedSpice({"high": 4e-3, "low": 0.0}, 40e-9)
-    with pytest.raises(ValueError, match="still moved"):
+    spice = PausedSpice({"high": 4e-3, "low": 0.0}, 80e-9)
+    with pytest.raises(ValueError, match="from where it settles"):
         trim.trimmed_offsets(spice, 0.9e9, 1.2, lambda raw: trim.MID_CODE - 3)

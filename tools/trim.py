@@ -13,11 +13,12 @@ MID_CODE = 64
 BITS = 7
 LO_V = 0.2
 AVERAGE_NS = 10
-# each LO-on read must agree within SETTLED_READ_V with the same windows 10 and 20 ns earlier, or the run fails
+# each LO-on read must be within SETTLED_READ_V of where it settles, judged from it and the same window 10 and
+# 20 ns earlier, or the run fails
 RAW_WAIT_NS = 180
 TRIM_WAIT_NS = 120
 SETTLE_GAP_NS = 20
-SETTLED_READ_V = 20e-6
+SETTLED_READ_V = 0.1e-3
 FIRST_HOLD_NS = 40
 HOLD_NS = 40
 HOLD_PER_BIT_NS = 8
@@ -193,9 +194,27 @@ def window_levels(times, values, period, end):
     return [cycle_mean(times, values, period, end - shift * SETTLE_GAP_NS * 1e-9 / 2) for shift in (0, 1, 2)]
 
 
+def residual(levels):
+    """How far the latest of three window means, each SETTLE_GAP_NS / 2 apart, can still be from where it settles.
+    Steps that shrink in the same direction are taken as an exponential tail, whose remainder is the latest step
+    times q / (1 - q) with q the ratio of the steps. Steps that change sign bound it by their sum, and steps that
+    grow do not bound it at all."""
+    latest, middle, earliest = levels
+    step, before = latest - middle, middle - earliest
+    # steps at the level of the simulator's rounding say nothing of their ratio
+    if abs(step) + abs(before) <= SETTLED_READ_V / 20:
+        return abs(step) + abs(before)
+    if step * before <= 0:
+        return abs(step) + abs(before)
+    if abs(step) >= abs(before):
+        return math.inf
+    ratio = step / before
+    return abs(step) * ratio / (1 - ratio)
+
+
 def settled(levels):
-    """The latest of the window means once they agree within SETTLED_READ_V, or None while they still move."""
-    return levels[0] if max(levels) - min(levels) <= SETTLED_READ_V else None
+    """The latest of the window means once it is within SETTLED_READ_V of where it settles, or None."""
+    return levels[0] if residual(levels) <= SETTLED_READ_V else None
 
 
 class LoOn:
@@ -235,8 +254,9 @@ class LoOn:
         self.spice.log.write(f"read at {end * 1e9:.0f} ns: " + " ".join(f"{level * 1e3:.4f}" for level in levels) + " mV\n")
         level = settled(levels)
         if level is None:
-            raise ValueError(f"the LO-on offset at {end * 1e9:.0f} ns still moved by {(max(levels) - min(levels)) * 1e6:.0f} uV "
-                             f"over {SETTLE_GAP_NS} ns, against {SETTLED_READ_V * 1e6:.0f} uV")
+            raise ValueError(f"the LO-on offset at {end * 1e9:.0f} ns moved by {(levels[0] - levels[1]) * 1e6:.0f} and "
+                             f"{(levels[1] - levels[2]) * 1e6:.0f} uV in its last two steps of {SETTLE_GAP_NS / 2:g} ns, "
+                             f"which leaves it more than {SETTLED_READ_V * 1e6:.0f} uV from where it settles")
         return level
 
 
