@@ -26,8 +26,10 @@ Testbenches
    * - beat
      - 130 ns transient of the whole channel with a 10 MHz beat. The beat is the Fourier component over the last
        whole beat period, and the ripple at f_LO over the same window, which holds whole LO periods in both bands.
-       The least VDS - VDSAT of the amplifier's tail XM5 over the same window is printed as its headroom. The LO
-       level at the pin is a parameter (-10 dBm unless a row sets it).
+       The output level's drift across the window, fitted together with the beat, must stay within 5% of the beat,
+       which bounds its error on the beat to 1.6%, or the figure reads unsettled. The least VDS - VDSAT of the
+       amplifier's tail XM5 over the same window is printed as its headroom. The LO level at the pin is a parameter
+       (-10 dBm unless a row sets it).
      - baseband_output, and the own rows amp_headroom (both bands, four corners) and baseband_mismatch (10
        samples at slow_hot, 2.4 GHz)
    * - trim
@@ -37,9 +39,10 @@ Testbenches
        (skipped when it is 64). Both LO-on offsets come from one transient with the LO switched on at time zero,
        paused at each read (the code is changed at the pause). An LO-on offset is the mean of OUTP - OUTN over the
        whole LO periods in the 10 ns before its read, 180 ns after the LO is switched on for the untrimmed offset
-       and 120 ns after the code change for the trimmed one. Each read must agree within 20 uV with the same
-       window 10 and 20 ns earlier, or the run fails, so a tail of 50 ns can leave no more than about 0.06 mV. A
-       step of the staircase that moves by more than 50 uV in its last 5 ns fails the run as well. Operating points
+       and 120 ns after the code change for the trimmed one. The same window 10 and 20 ns earlier gives two steps.
+       Steps that shrink in one direction are taken as an exponential tail, steps that change sign bound the
+       reading by their sum, and steps that grow fail it. The run fails unless the reading is within 0.1 mV of where
+       it settles. A step of the staircase that moves by more than 50 uV in its last 5 ns fails the run as well. Operating points
        skip gmin stepping, and a run that falls back to a transient operating point is repeated once with it.
        ``make trim-settling`` compares the figures of 20 samples at slow_cold and 0.9 GHz with those of the same
        samples read at 200 ns (``runs/trim-settling.txt``).
@@ -150,6 +153,9 @@ runs with ``source`` after setting their inputs. Every script is also run by a k
    * - ``tone.ngs``
      - peak amplitude of one frequency by integration over whole periods (beat, ripple, LO leak, compression gain)
      - a 3 mV beat and a 1 mV ripple on an offset, within 0.5%
+   * - ``tone_drift.ngs``
+     - drift of the level across a window of whole beat periods, fitted together with the beat's sine part
+     - a ramp of 0.4 mV under a beat, rising and falling, and none
    * - ``tone_mean.ngs``
      - amplitude and phase of one frequency over a linearized run of whole periods (phase testbenches)
      - 2 mV at +30 degrees, and a tone at -166 degrees
