@@ -217,7 +217,9 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
    * - U4
      - The ATRIM unit current rises with temperature while the detector gain falls, so the trimmed offset drifts.
      - M
-     - Not fixed (V7, V8 on the first plan). A reference that falls with K is studied.
+     - Not fixed. Three references were measured (V7, V8): two that fall with K met their slope and made the drift
+       row worse, and one with a flat LSB gave 20.12 uV/C but follows the supply. The worst sample drifts at code 64,
+       with no trim applied, so the cure is in the detectors' quiescent bias.
      - Stretch row offset_drift (pending), ``runs/atrim_reference_attempts.md``.
    * - U5
      - The trimmed offset was read 40 to 50 ns after the LO was switched on, before it settled.
@@ -267,13 +269,13 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
    * - V7
      - A gm times dV reference from the constant-gm bias still rises +0.28%/C.
      - S
-     - The reference must fall with K at about -0.5%/C.
-     - ``runs/atrim_reference_attempts.md``.
+     - A replica of M5 at a fixed step fell at -0.46 to -0.53%/C (attempt 2), but the drift row grew to 26.8 uV/C.
+     - ``runs/atrim_reference_attempts.md`` (not built, U4).
    * - V8
      - That reference leaves an LSB of 0.50 mV at slow_cold, under the 0.55 mV window, and would load VBN.
      - M
-     - The LSB is set for 1.2 mV at typ and printed at every corner, from a local replica in ATRIM.
-     - ``runs/atrim_reference_attempts.md``.
+     - A local replica in ATRIM with an LSB of 0.59 to 1.90 mV over the corners (attempt 2).
+     - ``runs/atrim_reference_attempts.md`` (not built, U4).
    * - V9
      - A levelling loop with a rectifier scaled from the bias current holds 64.9 to 100.7 mV over the corners.
      - S

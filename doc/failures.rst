@@ -492,3 +492,12 @@ offset 180 ns after the LO is switched on and the trimmed offset 120 ns after th
 180 ns, whose tails were still within 0.09 mV of their end, so the read is judged by the residual that its last two
 steps leave. The same tail moves the output level by 0.4 to 1.6 mV across the beat testbench's window (30 to 130 ns)
 at the four corners, which the beat testbench now checks against 5% of the beat.
+
+ATRIM reference that follows the detector gain
+----------------------------------------------
+
+The trimmed offset was expected to drift in proportion to the trimmed amount, so an ATRIM current that falls with
+the detector's K was built (replicas of M5 at fixed gate steps, -0.46 to -0.53%/C). It met its slope and its LSB
+window but took the drift row from 22.9 to 26.8 uV/C. Over 15 samples the untrimmed offset at code 64 drifted by
+-18.7 to +14.8 uV/C whatever its own size, and the worst sample of every attempt was one that the trim leaves at code
+64. The drift is the core's own, and no ATRIM reference was kept (``runs/atrim_reference_attempts.md``).
