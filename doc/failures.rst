@@ -489,8 +489,8 @@ tail of 35 to 45 ns unchanged. A probe of the same run found the amplifier's inp
 smaller tail of about 50 ns remains when that common mode is made faster. The trim testbench now reads the untrimmed
 offset 180 ns after the LO is switched on and the trimmed offset 120 ns after the code change, which costs CPU time
 (pending list). A fixed limit on the last 20 ns of a read (20 uV) failed 5 of 20 samples at slow_cold and 0.9 GHz at
-180 ns, whose tails were still within 0.09 mV of their end, so the read is judged by the residual that its last two
-steps leave. The same tail moves the output level by 0.4 to 1.6 mV across the beat testbench's window (30 to 130 ns)
+180 ns, although the same reads agree with reads at 200 ns within 0.032 mV (``runs/trim-settling.txt``), so the read
+is judged by the residual that its last two steps leave. The same tail moves the output level by 0.4 to 1.6 mV across the beat testbench's window (30 to 130 ns)
 at the four corners, which the beat testbench now checks against 5% of the beat.
 
 ATRIM reference that follows the detector gain
