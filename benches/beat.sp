@@ -23,14 +23,14 @@ cloadn outn 0 2p
 * the amplifier is a schematic, so its tail keeps its device name
 save v(outp) v(outn) @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vds] @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vdss]
 let tstep = 1/(lo_points*flo)
-tran $&tstep 130n 0 $&tstep
+tran $&tstep 160n 0 $&tstep
 let vd = v(outp) - v(outn)
 
-* beat and lo ripple over one whole beat period
+* beat and lo ripple over one whole beat period, from 60 ns, when the amplifier's input common mode has mostly settled
 * a shorter window holds part of a beat period, whose slope then leaks into the f_LO component
 let tone_signal = v(outp) - v(outn)
-let tone_from = 30n
-let tone_to = 130n
+let tone_from = 60n
+let tone_to = 160n
 let tone_f = fbeat
 source $ROOT/benches/measure/tone.ngs
 let amp = 1000*tone_amp
@@ -56,8 +56,8 @@ echo "ripple_mv = $&ripple"
 * tail headroom of the input pair over the same window
 let headroom_vds = @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vds]
 let headroom_vdss = @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vdss]
-let headroom_from = 30n
-let headroom_to = 130n
+let headroom_from = 60n
+let headroom_to = 160n
 source $ROOT/benches/measure/headroom.ngs
 echo "tail_headroom_mv = $&headroom_mv"
 .endc

@@ -490,8 +490,9 @@ smaller tail of about 50 ns remains when that common mode is made faster. The tr
 offset 180 ns after the LO is switched on and the trimmed offset 120 ns after the code change, which costs CPU time
 (pending list). A fixed limit on the last 20 ns of a read (20 uV) failed 5 of 20 samples at slow_cold and 0.9 GHz at
 180 ns, although the same reads agree with reads at 200 ns within 0.032 mV (``runs/trim-settling.txt``), so the read
-is judged by the residual that its last two steps leave. The same tail moves the output level by 0.4 to 1.6 mV across the beat testbench's window (30 to 130 ns)
-at the four corners, which the beat testbench now checks against 5% of the beat.
+is judged by the residual that its last two steps leave. The same tail moved the output level by 0.4 to 1.6 mV across the beat testbench's window of 30 to 130 ns at
+the four corners, and by 5 to 6% of the beat in 4 of 10 mismatch samples at slow_hot and 2.4 GHz. The beat testbench
+now checks that drift against 5% of the beat and reads one beat period later, from 60 to 160 ns.
 
 ATRIM reference that follows the detector gain
 ----------------------------------------------

@@ -24,8 +24,9 @@ Testbenches
      - Method
      - Rows
    * - beat
-     - 130 ns transient of the whole channel with a 10 MHz beat. The beat is the Fourier component over the last
-       whole beat period, and the ripple at f_LO over the same window, which holds whole LO periods in both bands.
+     - 160 ns transient of the whole channel with a 10 MHz beat. The beat is the Fourier component over the last
+       whole beat period (60 to 160 ns), and the ripple at f_LO over the same window, which holds whole LO periods
+       in both bands.
        The output level's drift across the window, fitted together with the beat, must stay within 5% of the beat,
        which bounds its error on the beat to 1.6%, or the figure reads unsettled. The least VDS - VDSAT of the
        amplifier's tail XM5 over the same window is printed as its headroom. The LO level at the pin is a parameter
