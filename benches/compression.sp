@@ -23,7 +23,7 @@ save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 
-* gain at -30, -22 and -17 dBm over one beat period, each kept as a variable because every run starts a new
+* gain at -30, -22 and -17 dBm over one beat period from 70 ns, after the LO-on tail, each kept as a variable because every run starts a new
 * plot; settled when the gain over the period 10 ns later agrees within 0.05 dB
 set unsettled = 0
 foreach level 30 22 17
@@ -31,16 +31,16 @@ foreach level 30 22 17
   set arf = "$&arf"
   alterparam arf = $arf
   reset
-  tran $tstep 80n 0 $tstep
+  tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let tone_from = 20n
-  let tone_to = 70n
+  let tone_from = 70n
+  let tone_to = 120n
   source $ROOT/benches/measure/tone.ngs
   let gain = 20*log10(tone_amp/$arf)
   set gain_$level = "$&gain"
-  let tone_from = 30n
-  let tone_to = 80n
+  let tone_from = 80n
+  let tone_to = 130n
   source $ROOT/benches/measure/tone.ngs
   let settle_now = 20*log10(tone_amp/$arf)
   let settle_before = gain

@@ -23,7 +23,7 @@ save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 
-* gain over one beat period at each level from -30 dBm up, until it has fallen by 1 dB, settled when the period
+* gain over one beat period from 70 ns at each level from -30 dBm up, until it has fallen by 1 dB, settled when the period
 * 10 ns later agrees within 0.05 dB; the levels and gains are kept as lists because every run starts a new plot
 set unsettled = 0
 set swept = ( )
@@ -33,15 +33,15 @@ foreach level -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
   set arf = "$&arf"
   alterparam arf = $arf
   reset
-  tran $tstep 80n 0 $tstep
+  tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let tone_from = 20n
-  let tone_to = 70n
+  let tone_from = 70n
+  let tone_to = 120n
   source $ROOT/benches/measure/tone.ngs
   let gain = 20*log10(tone_amp/$arf)
-  let tone_from = 30n
-  let tone_to = 80n
+  let tone_from = 80n
+  let tone_to = 130n
   source $ROOT/benches/measure/tone.ngs
   let settle_now = 20*log10(tone_amp/$arf)
   let settle_before = gain
