@@ -198,8 +198,10 @@ complex envelopes about the LO frequency, given as matched-pin amplitudes (0.01 
 LO passes the balun's two complex gains and lobuf's differential gain, which is linear in PTRIM between code 0 and
 code 127 with a bow fitted at code 64. The combiner gives S1 and S2 their LO and RF parts. Its RF gain has a direct
 part and a part mirrored about the LO phase, because RF in phase with the LO is compressed by the LO and RF in
-quadrature is not, and both shrink with the RF power. Each detector draws k2 A^2 + k3 A^3 + k4 A^4 above its
-quiescent current, where A is the envelope at its gate. The difference amplifier is a transimpedance with a
+quadrature is not. Both are scaled by 1 - c2 P - c4 P^2, where P is the square of the RF amplitude at the pin, and
+the LO part by 1 - d P. Each detector draws k2 A^2 + k3 A^3 + k4 A^4 above its quiescent current, where A is the
+envelope at its gate, up to the largest envelope of the law's fit. Above it the current goes on as a square law with
+the same current and slope there, because the quartic term would bend it down. The difference amplifier is a transimpedance with a
 second-order section and a real pole, and ATRIM and the noise enter as currents at the virtual grounds. Offsets are
 the detectors' quiescent mismatch, the LO self-mixing that the unequal LO at the two gates gives, a mismatch of the
 two detectors' laws and the amplifier's offset. The noise is a seeded Gaussian sequence (``+model_seed=N``, off with
@@ -222,12 +224,13 @@ written by ``make model-params``.
    * - whole channel, LO off: operating point, AC, ``.noise``, operating points at ATRIM 0 and 127
      - transimpedance and low pass (fitted from 1 to 100 MHz), output offset, ATRIM step, noise density
      - 3 to 4
-   * - channel without the difference amplifier, virtual grounds held at their operating point, 116 ns transient
-       at LO -10 dBm: the LO alone for 10 ns, coherent RF at -30 and -17 dBm at 0, 90, 180 and 270 degrees for 12 ns
-       each, PTRIM 0 and 127 for 5 ns each
+   * - channel without the difference amplifier, virtual grounds held at their operating point, 156 ns transient
+       at LO -10 dBm: the LO alone for 10 ns, coherent RF at -30 and -17 dBm at 0, 90, 180 and 270 degrees and at
+       -10 dBm at 0, 120 and 240 degrees for 12 ns each, PTRIM 0 and 127 for 7 ns each
      - balun, lobuf, combiner and detector-gate gains under the LO, the detector law fitted to the currents at the
-       measured gate envelopes (the slope weighted from opposite phases), quiescent and LO-on detector currents
-     - 27 (fast_cold, run alone)
+       measured gate envelopes of the -30 and -17 dBm segments (the slope weighted from opposite phases), quiescent
+       and LO-on detector currents, the RF compression from the -17 and -10 dBm segments
+     - 28 to 35 (typ)
    * - Verilator build of the model and ``model/model_top.sv``, once for every sign-off run by ``make model``
      - none
      - 12 (wall), outside the testbench
@@ -235,12 +238,21 @@ written by ``make model-params``.
      - none
      - 39
 
+The compression is fitted last. For each RF level the first harmonic of the two detectors' current difference over
+the RF phase is taken relative to the same at -30 dBm, and the RF gain that gives the model the transistors' ratio
+is found by bisection. c2 and c4 pass exactly through the gains at -17 and -10 dBm. The term therefore takes in the
+detectors' departure from their law as well as the combiner's compression, while the law, the small-signal gains and
+the offsets stay as fitted from the -30 and -17 dBm segments. The -10 dBm level, where the RF equals the LO, is read
+at three phases, which fold no third harmonic of the currents into the first. Above -10 dBm the term is an
+extrapolation. A level at -7 dBm was tried first, and its detector currents moved by 1 to 2% between 2 ns windows at
+typ and slow_cold, whether the first phase was held 12, 24 or 36 ns.
+
 Each phasor is read over the whole LO periods in the last 2 ns of its segment, on the simulator's own points. Every
 reading that the fit uses must agree with the same reading over the 2 ns before within 1% (or within 0.2 mV and 0.1
 uA), or the model testbench fails. The detector currents follow a step of the RF phase through their gate bias in
-some 7 ns, so the RF segments last 12 ns. The
-model's beat (noise off, as in the transient) and the transistor beat are read over the same 100 ns of whole beat
-periods. The testbench prints ``amp_mv``, ``transistor_mv`` and ``error_db``, the model against the transistors in
+some 7 ns, so the RF segments last 12 ns. lobuf settles within 6 ns of a PTRIM step at slow_hot, so the PTRIM
+segments last 7 ns. The model's beat (noise off, as in the transient) and the transistor beat are read over the same
+100 ns of whole beat periods. The testbench prints ``amp_mv``, ``transistor_mv`` and ``error_db``, the model against the transistors in
 dB with its sign. The locked row model_agreement holds it at 1 dB or less, and the own row model_agreement_low at -1
 dB or more, so the bench lists ``error_db`` as printed. The own row model_output, in a testbench of its own
 (``--model-only``), holds the model's output at 10 mV or more, because a circuit fault moves the model's parameters

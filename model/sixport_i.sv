@@ -29,11 +29,11 @@ module sixport_i_model (
     real combiner_lo_s1_re, combiner_lo_s1_im, combiner_lo_s2_re, combiner_lo_s2_im;
     real combiner_rf_s1_re, combiner_rf_s1_im, combiner_rf_s2_re, combiner_rf_s2_im;
     real combiner_rf_s1_mirror_re, combiner_rf_s1_mirror_im, combiner_rf_s2_mirror_re, combiner_rf_s2_mirror_im;
-    real combiner_rf_compression_per_v2, combiner_lo_desense_per_v2;
+    real combiner_rf_compression_per_v2, combiner_rf_compression_per_v4, combiner_lo_desense_per_v2;
 
     // detectors, S to gate, and the rectified current against the gate envelope
     real detector_coupling_re, detector_coupling_im;
-    real detector_k2, detector_k3, detector_k4;
+    real detector_k2, detector_k3, detector_k4, detector_law_limit_v;
     real detector_offset_a, detector_gain_mismatch;
 
     // difference amplifier and trim
@@ -141,12 +141,14 @@ module sixport_i_model (
         combiner_rf_s2_mirror_re = take("combiner_rf_s2_mirror_re");
         combiner_rf_s2_mirror_im = take("combiner_rf_s2_mirror_im");
         combiner_rf_compression_per_v2 = take("combiner_rf_compression_per_v2");
+        combiner_rf_compression_per_v4 = take("combiner_rf_compression_per_v4");
         combiner_lo_desense_per_v2 = take("combiner_lo_desense_per_v2");
         detector_coupling_re = take("detector_coupling_re");
         detector_coupling_im = take("detector_coupling_im");
         detector_k2 = take("detector_k2");
         detector_k3 = take("detector_k3");
         detector_k4 = take("detector_k4");
+        detector_law_limit_v = take("detector_law_limit_v");
         detector_offset_a = take("detector_offset_a");
         detector_gain_mismatch = take("detector_gain_mismatch");
         amp_transimpedance_ohm = take("amp_transimpedance_ohm");
@@ -161,8 +163,9 @@ module sixport_i_model (
         for (int i = 0; i < entries; i++)
             if (!taken[i])
                 $fatal(1, "sixport_i_model: %s names an unknown parameter %s", path, names[i]);
-        if (!(time_step_s > 0.0) || !(amp_pole_hz > 0.0) || !(amp_q > 0.0) || !(amp_real_pole_hz > 0.0))
-            $fatal(1, "sixport_i_model: time_step_s, amp_pole_hz, amp_q and amp_real_pole_hz must be positive");
+        if (!(time_step_s > 0.0) || !(amp_pole_hz > 0.0) || !(amp_q > 0.0) || !(amp_real_pole_hz > 0.0)
+            || !(detector_law_limit_v > 0.0))
+            $fatal(1, "sixport_i_model: time_step_s, amp_pole_hz, amp_q, amp_real_pole_hz and detector_law_limit_v must be positive");
     endtask
 
     // tasks rather than functions with outputs, which Icarus refuses
@@ -204,8 +207,19 @@ module sixport_i_model (
     endtask
 
     // rectified current of one detector, the class-AB law in the gate envelope
-    function automatic real rectified(real envelope);
+    function automatic real law(real envelope);
         return envelope * envelope * (detector_k2 + envelope * (detector_k3 + envelope * detector_k4));
+    endfunction
+
+    // above the envelopes of its fit the law goes on as a square law with the same current and slope, because the
+    // quartic term would bend it down there
+    function automatic real rectified(real envelope);
+        real limit, slope;
+        limit = detector_law_limit_v;
+        if (envelope <= limit)
+            return law(envelope);
+        slope = limit * (2.0 * detector_k2 + limit * (3.0 * detector_k3 + limit * 4.0 * detector_k4));
+        return law(limit) + slope * (envelope * envelope - limit * limit) / (2.0 * limit);
     endfunction
 
     // amplifier as a real pole and a second-order section, one RK4 step with the input held
@@ -262,7 +276,7 @@ module sixport_i_model (
 
         // combiner, S1 = LO + RF and S2 = -LO + RF
         rf_power = rf_re * rf_re + rf_im * rf_im;
-        rf_gain = 1.0 - combiner_rf_compression_per_v2 * rf_power;
+        rf_gain = 1.0 - rf_power * (combiner_rf_compression_per_v2 + combiner_rf_compression_per_v4 * rf_power);
         lo_gain = 1.0 - combiner_lo_desense_per_v2 * rf_power;
         multiply(combiner_lo_s1_re, combiner_lo_s1_im, gate_re, gate_im, lo_part_re, lo_part_im);
         combine(lo_part_re, lo_part_im, combiner_rf_s1_re, combiner_rf_s1_im, combiner_rf_s1_mirror_re,

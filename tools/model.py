@@ -24,6 +24,11 @@ LO_V = 0.1
 RF_V = 0.01
 RF_LARGE_V = 0.01 * 10 ** (13 / 20)
 RF_PHASES_DEG = (0, 90, 180, 270)
+# a third level for the compression term alone, where the RF equals the LO, at three phases, which cost one segment
+# less than four and fold no third harmonic of the detector currents into the first. At -7 dBm the currents wandered
+# by 1 to 2% between 2 ns windows at typ and slow_cold, however long the level was held.
+RF_COMPRESSION_V = 0.01 * 10 ** (20 / 20)
+RF_COMPRESSION_PHASES_DEG = (0, 120, 240)
 
 # beat conditions, as in benches/beat.sp
 BEAT_HZ = 10e6
@@ -35,7 +40,8 @@ POINTS_PER_PERIOD = 14
 LO_SETTLE_NS = 10
 # the detector currents settle with the gate bias node, some 7 ns, after each step of the RF phase
 RF_SEGMENT_NS = 12
-PTRIM_SEGMENT_NS = 5
+# lop and lon move by 5% in the fifth ns after a step of the code at slow_hot
+PTRIM_SEGMENT_NS = 7
 RAMP_NS = 0.5
 WINDOW_NS = 2
 TIME_STEP_S = 0.25e-9
@@ -150,9 +156,16 @@ def detector_law(envelopes, currents, odd_pairs=(), odd_weight=30.0):
     return tuple(float(value) for value in solution / norms * scale)
 
 
-def rectified(law, envelope):
+def rectified(law, envelope, limit=math.inf):
+    """The law up to limit, and above it a square law in the envelope with the same current and slope at limit."""
     k2, k3, k4 = law
-    return envelope ** 2 * (k2 + envelope * (k3 + envelope * k4))
+    envelope = np.asarray(envelope, dtype=float)
+    inside = np.minimum(envelope, limit)
+    current = inside ** 2 * (k2 + inside * (k3 + inside * k4))
+    if math.isfinite(limit):
+        slope = limit * (2 * k2 + limit * (3 * k3 + limit * 4 * k4))
+        current = current + slope * (envelope ** 2 - inside ** 2) / (2 * limit)
+    return current if current.ndim else float(current)
 
 
 def low_pass(frequencies, pole_hz, q, real_pole_hz):
@@ -206,6 +219,55 @@ def noise_current(frequencies, output_density, transimpedance, pole_hz, q, real_
     return float(math.sqrt(power / gain))
 
 
+def first_harmonic(phases_deg, values):
+    """Complex first harmonic of values read at RF phases spread evenly over one turn."""
+    phases, values = np.asarray(phases_deg, dtype=float), np.asarray(values, dtype=float)
+    if phases.shape != values.shape or len(phases) < 3:
+        raise ValueError("the first harmonic needs three or more phases, each with its value")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ValueError("phases and values must be finite")
+    steps = np.diff(np.append(np.sort(phases % 360), np.min(phases % 360) + 360))
+    if np.any(np.abs(steps - 360 / len(phases)) > 1e-6):
+        raise ValueError("the phases are not spread evenly over one turn")
+    return complex(2 * np.mean(values * np.exp(-1j * np.radians(phases))))
+
+
+def matched_gain(magnitude_at, target, low=0.05, high=1.5, points=146):
+    """The least RF gain between low and high at which magnitude_at(gain) rises through target, found on a grid and
+    then by bisection."""
+    if not (math.isfinite(target) and target > 0):
+        raise ValueError("the target must be positive and finite")
+    grid = np.linspace(low, high, points)
+    values = [magnitude_at(gain) for gain in grid]
+    if not all(map(math.isfinite, values)):
+        raise ValueError("the magnitude is not finite over the gains")
+    for (below, value_below), (above, value_above) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+        if value_below < target <= value_above:
+            for _ in range(50):
+                middle = (below + above) / 2
+                if magnitude_at(middle) < target:
+                    below = middle
+                else:
+                    above = middle
+            return float((below + above) / 2)
+    raise ValueError(f"no RF gain from {low} to {high} reaches the target")
+
+
+def compression_terms(powers, gains):
+    """c2 and c4 of the RF gain 1 - c2 P - c4 P^2 through two levels, each a power P in V^2 and its gain."""
+    powers, gains = np.asarray(powers, dtype=float), np.asarray(gains, dtype=float)
+    if powers.shape != (2,) or gains.shape != (2,):
+        raise ValueError("the compression needs two levels, each with its gain")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(gains))):
+        raise ValueError("levels and gains must be finite")
+    if np.any(powers <= 0) or np.any(gains <= 0):
+        raise ValueError("levels and gains must be positive")
+    if abs(powers[1] - powers[0]) < 0.01 * np.max(powers):
+        raise ValueError("the two levels are too close to tell c2 from c4")
+    c2, c4 = np.linalg.solve(np.array([[power, power ** 2] for power in powers]), 1 - gains)
+    return float(c2), float(c4)
+
+
 def lobuf_terms(direct, mid, lagged):
     """Code 0, code 127 and the bow that puts code 64 on the measured gain."""
     x = MID_CODE / (CODES - 1)
@@ -239,8 +301,8 @@ PARAMETER_NAMES = [
     "combiner_lo_s1_re", "combiner_lo_s1_im", "combiner_lo_s2_re", "combiner_lo_s2_im",
     "combiner_rf_s1_re", "combiner_rf_s1_im", "combiner_rf_s2_re", "combiner_rf_s2_im",
     "combiner_rf_s1_mirror_re", "combiner_rf_s1_mirror_im", "combiner_rf_s2_mirror_re", "combiner_rf_s2_mirror_im",
-    "combiner_rf_compression_per_v2", "combiner_lo_desense_per_v2",
-    "detector_coupling_re", "detector_coupling_im", "detector_k2", "detector_k3", "detector_k4",
+    "combiner_rf_compression_per_v2", "combiner_rf_compression_per_v4", "combiner_lo_desense_per_v2",
+    "detector_coupling_re", "detector_coupling_im", "detector_k2", "detector_k3", "detector_k4", "detector_law_limit_v",
     "detector_offset_a", "detector_gain_mismatch",
     "amp_transimpedance_ohm", "amp_pole_hz", "amp_q", "amp_real_pole_hz", "amp_offset_v",
     "atrim_step_v", "offset_v", "noise_current_a_rthz",
@@ -289,6 +351,32 @@ def model_lo_gates(parameters, code, lo_amp):
             coupling * complex(p["combiner_lo_s2_re"], p["combiner_lo_s2_im"]) * gates)
 
 
+def model_currents(parameters, rf, lo_amp=LO_V, code=MID_CODE, gain=None):
+    """The model's two detector currents above their quiescent level for a steady RF phasor, as sixport_i.sv computes
+    them. A given gain stands in for the model's RF compression."""
+    p = parameters
+    power = abs(rf) ** 2
+    if gain is None:
+        gain = 1 - power * (p["combiner_rf_compression_per_v2"] + power * p["combiner_rf_compression_per_v4"])
+    lo_gain = 1 - p["combiner_lo_desense_per_v2"] * power
+    coupling = complex(p["detector_coupling_re"], p["detector_coupling_im"])
+    law = (p["detector_k2"], p["detector_k3"], p["detector_k4"])
+    gates, currents = model_lo_gates(p, code, lo_amp), []
+    for side, gate, sign in (("s1", gates[0], 1), ("s2", gates[1], -1)):
+        lo_part = gate / coupling
+        turn = (lo_part / abs(lo_part)) ** 2 if lo_part else 0
+        direct = complex(p[f"combiner_rf_{side}_re"], p[f"combiner_rf_{side}_im"])
+        mirror = complex(p[f"combiner_rf_{side}_mirror_re"], p[f"combiner_rf_{side}_mirror_im"])
+        node = lo_gain * lo_part + gain * (direct * rf + mirror * turn * np.conj(rf))
+        currents.append((1 + sign * p["detector_gain_mismatch"] / 2) * rectified(law, abs(coupling * node), p["detector_law_limit_v"]))
+    return tuple(currents)
+
+
+def model_difference_harmonic(parameters, level, phases_deg, gain=None):
+    rfs = [level * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase))) for phase in phases_deg]
+    return first_harmonic(phases_deg, [np.subtract(*model_currents(parameters, rf, gain=gain)) for rf in rfs])
+
+
 # decks
 
 def front_cell(top):
@@ -306,8 +394,8 @@ def front_cell(top):
 def segment_plan(flo):
     """RF and PTRIM segments of the front-end transient as (name, rf phasor, ptrim, start, end)."""
     plan, start = [("lo", 0j, MID_CODE, 0.0, LO_SETTLE_NS * 1e-9)], LO_SETTLE_NS * 1e-9
-    for level in (RF_V, RF_LARGE_V):
-        for phase in RF_PHASES_DEG:
+    for level, phases in ((RF_V, RF_PHASES_DEG), (RF_LARGE_V, RF_PHASES_DEG), (RF_COMPRESSION_V, RF_COMPRESSION_PHASES_DEG)):
+        for phase in phases:
             rf = level * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
             plan.append((f"rf_{level:.4g}_{phase}", rf, MID_CODE, start, start + RF_SEGMENT_NS * 1e-9))
             start += RF_SEGMENT_NS * 1e-9
@@ -503,9 +591,8 @@ def fit(channel, segments, quiescent, gates, flo):
     for side, node in (("s1", "xdut.xcore.s1"), ("s2", "xdut.xcore.s2")):
         complex_parameters(p, f"combiner_rf_{side}", gains[node, "small"][0])
         complex_parameters(p, f"combiner_rf_{side}_mirror", gains[node, "small"][1])
-    # compression of the RF in phase with the LO, the part that the detectors convert
+    # compression of the RF in phase with the LO at the drains, for the log; the model's term is fitted below
     ratio = np.mean([abs(sum(gains[node, "large"]) / sum(gains[node, "small"])) for node in ("xdut.xcore.s1", "xdut.xcore.s2")])
-    p["combiner_rf_compression_per_v2"] = float((1 - ratio) / (RF_LARGE_V ** 2 - RF_V ** 2))
     desense = np.mean([abs(np.mean([seg[node] for seg in large]) / lo[node]) for node in ("xdut.xcore.s1", "xdut.xcore.s2")])
     p["combiner_lo_desense_per_v2"] = float((1 - desense) / RF_LARGE_V ** 2)
 
@@ -522,12 +609,37 @@ def fit(channel, segments, quiescent, gates, flo):
                 pairs.append((abs(first[gate]), first[side], abs(second[gate]), second[side]))
     law = detector_law(envelopes, currents, pairs)
     p["detector_k2"], p["detector_k3"], p["detector_k4"] = law
+    # the quartic term bends the law down above the fitted envelopes, where the detector stays near a square law
+    p["detector_law_limit_v"] = max(envelopes)
 
     # offsets: detector quiescent mismatch, then the LO-on difference that the lo phasors leave unexplained
     p["detector_offset_a"] = quiescent["a"] - quiescent["b"]
     rect_a, rect_b = rectified(law, abs(lo[gate_a])), rectified(law, abs(lo[gate_b]))
     measured = (lo["a"] - quiescent["a"]) - (lo["b"] - quiescent["b"])
     p["detector_gain_mismatch"] = float(2 * (measured - (rect_a - rect_b)) / (rect_a + rect_b))
+
+    # RF compression: at each large level, the RF gain that gives the model the transistors' first harmonic of the
+    # detector difference over the RF phase, each taken relative to its own at -30 dBm. The term so takes in the
+    # detectors' departure from the law above the envelopes that the law is fitted to, and the law and the
+    # small-signal gains stay as fitted.
+    def difference(readings):
+        return [(seg["a"] - quiescent["a"]) - (seg["b"] - quiescent["b"]) for seg in readings]
+
+    scale = abs(model_difference_harmonic(p, RF_V, RF_PHASES_DEG, 1.0)) / abs(first_harmonic(RF_PHASES_DEG, difference(small)))
+    compressed, checks = {}, {}
+    for level, phases in ((RF_LARGE_V, RF_PHASES_DEG), (RF_COMPRESSION_V, RF_COMPRESSION_PHASES_DEG)):
+        readings = [segments[f"rf_{level:.4g}_{phase}"] for phase in phases]
+        target = scale * first_harmonic(phases, difference(readings))
+        gain = matched_gain(lambda value: abs(model_difference_harmonic(p, level, phases, value)), abs(target))
+        compressed[level] = gain
+        name = f"m{-dbm(level):.0f}_dbm"
+        checks[f"rf_gain_{name}_db"] = 20 * math.log10(gain)
+        checks[f"model_phase_error_{name}_deg"] = math.degrees(np.angle(model_difference_harmonic(p, level, phases, gain) / target))
+        checks[f"lo_desense_{name}"] = float(np.mean([abs(np.mean([seg[node] for seg in readings]) / lo[node])
+                                                      for node in ("xdut.xcore.s1", "xdut.xcore.s2")]))
+        checks[f"lo_desense_{name}_model"] = 1 - p["combiner_lo_desense_per_v2"] * level ** 2
+    c2, c4 = compression_terms([level ** 2 for level in compressed], list(compressed.values()))
+    p["combiner_rf_compression_per_v2"], p["combiner_rf_compression_per_v4"] = c2, c4
 
     # difference amplifier, trim and noise
     dc, pole, q, real_pole = amplifier_fit(channel["frequencies"], channel["response"])
@@ -543,6 +655,7 @@ def fit(channel, segments, quiescent, gates, flo):
                                                    - (1 - delta / 2) * rectified(law, abs(model_b))
                                                    + p["detector_offset_a"]) + p["amp_offset_v"]
     checks = {
+        **checks,
         "lo_gate_a_mv": abs(lo[gate_a]) * 1e3, "lo_gate_b_mv": abs(lo[gate_b]) * 1e3,
         "rf_gate_in_phase_mv": abs(coupling * sum(gains["xdut.xcore.s1", "small"])) * RF_V * 1e3,
         "rf_gate_quadrature_mv": abs(coupling * (gains["xdut.xcore.s1", "small"][0] - gains["xdut.xcore.s1", "small"][1])) * RF_V * 1e3,
@@ -550,6 +663,7 @@ def fit(channel, segments, quiescent, gates, flo):
         "rf_compression_db": 20 * math.log10(ratio),
         "detector_fit_rms_ua": float(np.sqrt(np.mean((np.array(currents) - rectified(law, np.array(envelopes))) ** 2))) * 1e6,
     }
+    checks["model_small_signal_error_db"] = 20 * math.log10(scale)
     return p, checks
 
 

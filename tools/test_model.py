@@ -249,3 +249,93 @@ def test_unsettled_is_the_move_as_a_fraction_of_the_reading():
     assert model.unsettled(0.3e-3, 0.1e-3, 0.1e-3) == pytest.approx(2 / 3)
     with pytest.raises(ValueError):
         model.unsettled(math.nan, 1.0, 0.1)
+
+
+def test_first_harmonic_of_three_phases_leaves_out_the_third():
+    phases = (0, 120, 240)
+    values = [0.4 + 2.0 * math.cos(math.radians(phase - 35)) + 0.3 * math.cos(3 * math.radians(phase)) for phase in phases]
+    found = model.first_harmonic(phases, values)
+    assert abs(found) == pytest.approx(2.0, rel=1e-12)
+    assert math.degrees(np.angle(found)) == pytest.approx(-35, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases, values", [((0, 180), (1.0, -1.0)), ((0, 90, 270), (1.0, 0.0, 0.0)),
+                                            ((0, 120, 240), (1.0, math.nan, 0.0)), ((0, 120, 240), (1.0, 0.0))])
+def test_first_harmonic_refuses_uneven_or_garbled_readings(phases, values):
+    with pytest.raises(ValueError):
+        model.first_harmonic(phases, values)
+
+
+def test_matched_gain_finds_the_first_crossing():
+    assert model.matched_gain(lambda gain: math.sin(2 * gain), math.sin(1.4)) == pytest.approx(0.7, abs=1e-12)
+    with pytest.raises(ValueError):
+        model.matched_gain(lambda gain: gain, 2.0)
+    with pytest.raises(ValueError):
+        model.matched_gain(lambda gain: gain, math.nan)
+    with pytest.raises(ValueError):
+        model.matched_gain(lambda gain: math.nan, 0.5)
+
+
+def test_compression_terms_pass_through_both_levels():
+    powers = [model.RF_LARGE_V ** 2, model.RF_COMPRESSION_V ** 2]
+    gains = [1 - power * (2.3 + 41.0 * power) for power in powers]
+    assert model.compression_terms(powers, gains) == pytest.approx((2.3, 41.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("powers, gains", [([0.002], [0.99]), ([0.002, 0.02], [0.99]), ([0.002, 0.002], [0.99, 0.98]),
+                                           ([0.002, 0.02], [0.99, math.nan]), ([0.002, 0.02], [0.99, -0.1])])
+def test_compression_terms_refuse_a_missing_or_garbled_level(powers, gains):
+    with pytest.raises(ValueError):
+        model.compression_terms(powers, gains)
+
+
+@pytest.fixture(scope="module")
+def typical_parameters():
+    return model.read_parameters(model.ROOT / "tests" / "cases" / "model_typ_2p4.params")
+
+
+def test_matched_gain_recovers_the_compression_of_the_model_itself(typical_parameters):
+    phases = model.RF_COMPRESSION_PHASES_DEG
+    target = model.model_difference_harmonic(typical_parameters, model.RF_COMPRESSION_V, phases, 0.83)
+    found = model.matched_gain(lambda gain: abs(model.model_difference_harmonic(typical_parameters, model.RF_COMPRESSION_V,
+                                                                                 phases, gain)), abs(target))
+    assert found == pytest.approx(0.83, abs=1e-9)
+
+
+def model_output(parameters, rf):
+    current_a, current_b = model.model_currents(parameters, rf)
+    return (parameters["amp_transimpedance_ohm"] * (current_a - current_b + parameters["detector_offset_a"])
+            + parameters["amp_offset_v"])
+
+
+def test_model_compression_law_matches_its_python_copy(icarus_model, typical_parameters, tmp_path):
+    parameters = dict(typical_parameters)
+    parameters["combiner_rf_compression_per_v2"], parameters["combiner_rf_compression_per_v4"] = 2.1, 35.0
+    parameters["detector_law_limit_v"] = 0.1
+    path = tmp_path / "law.params"
+    model.write_parameters(path, parameters, "compression law check")
+    rf = model.RF_COMPRESSION_V * complex(math.cos(math.radians(30)), math.sin(math.radians(30)))
+    result = subprocess.run(["vvp", "-n", str(icarus_model), f"+model_params={path}", "+run_s=2e-9", "+model_noise=0",
+                             "+rf_offset_hz=0", "+rf_phase_deg=30", f"+rf_amp={model.RF_COMPRESSION_V:.12g}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "FATAL" not in result.stdout
+    expected = model_output(parameters, rf)
+    assert model.model_samples(result.stdout)[1][-1] == pytest.approx(expected, rel=1e-6)
+
+    # the quartic term and the square-law continuation each move the output well beyond that tolerance
+    for name, value in (("combiner_rf_compression_per_v4", 0.0), ("detector_law_limit_v", 1.0)):
+        changed = {**parameters, name: value}
+        assert abs(model_output(changed, rf) - expected) > 1e-3 * abs(expected)
+
+
+def test_rectified_goes_on_as_a_square_law_above_its_limit():
+    limit, step = 0.15, 1e-6
+    assert model.rectified(LAW, 0.12, limit) == pytest.approx(model.rectified(LAW, 0.12))
+    assert model.rectified(LAW, limit + step, limit) == pytest.approx(model.rectified(LAW, limit), rel=1e-4)
+    slope_below = (model.rectified(LAW, limit) - model.rectified(LAW, limit - step)) / step
+    slope_above = (model.rectified(LAW, limit + step, limit) - model.rectified(LAW, limit, limit)) / step
+    assert slope_above == pytest.approx(slope_below, rel=1e-4)
+    rise = [model.rectified(LAW, envelope, limit) - model.rectified(LAW, limit) for envelope in (0.2, 0.3)]
+    assert rise[1] / rise[0] == pytest.approx((0.3 ** 2 - limit ** 2) / (0.2 ** 2 - limit ** 2), rel=1e-12)
+    envelopes = np.array([0.1, 0.2, 0.3])
+    assert model.rectified(LAW, envelopes, limit) == pytest.approx([model.rectified(LAW, value, limit) for value in envelopes])
