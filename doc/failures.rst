@@ -502,3 +502,20 @@ the detector's K was built (replicas of M5 at fixed gate steps, -0.46 to -0.53%/
 window but took the drift row from 22.9 to 26.8 uV/C. Over 15 samples the untrimmed offset at code 64 drifted by
 -18.7 to +14.8 uV/C whatever its own size, and the worst sample of every attempt was one that the trim leaves at code
 64. The drift is the core's own, and no ATRIM reference was kept (``runs/atrim_reference_attempts.md``).
+
+Model's PTRIM segments read before lobuf settled
+------------------------------------------------
+
+With the settling check on the model's block runs, the lobuf output in the PTRIM 127 segment still moved by 4.1%
+over its last 2 ns at slow_hot, where lobuf needs about 6 ns after a code step, so the model testbench failed there.
+The PTRIM segments now last 7 ns. A third RF level for the model's compression was first placed at -7 dBm, and its
+detector currents moved by 1 to 2% between 2 ns windows at typ and slow_cold however long the first phase was held,
+so the level is -10 dBm, where the RF equals the LO (``runs/model_compression_attempts.md``).
+
+Compression read on the LO-on tail
+----------------------------------
+
+The compression testbenches read the gain over the beat period from 20 to 70 ns and checked it against the period
+10 ns later. At slow_hot the two differed by 0.13 to 0.22 dB at every level, in both bands, against 0.05 dB, because
+the output level still drifts with the LO-on tail. Both testbenches now read from 70 to 120 ns against 80 to 130 ns,
+where the gain moves by 0.021 dB at most at typ and slow_hot.
