@@ -120,7 +120,7 @@ SystemVerilog model with its parameters from block runs of the same netlists at 
 rows are from the trim register's RTL and its routed block. Typical is the worse band at the typical corner, and
 worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch samples at every
 corner, and the offset figures are the mean plus or minus 3 sigma. The compression figure is a lower bound, because
-the testbench stops at -17 dBm (the model puts the 1 dB point near -12 dBm, see Model). output_common_mode,
+the testbench stops at -17 dBm. The 1 dB point itself is given below the table. output_common_mode,
 isolation_mismatch, phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are
 rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on the core alone.
 
@@ -334,6 +334,28 @@ amplifier's input common mode are still settling. For one slow_cold sample that 
 The ripple at f_LO on OUTP - OUTN, taken by the beat testbench over the whole beat period, is 0.26 mV at typical and
 0.47 mV at fast_cold at 0.9 GHz, under the plan's 1 mV, and under 0.04 mV at 2.4 GHz (``runs/baseband.txt``).
 
+Input compression
+-----------------
+
+``make compression-curve`` steps the RF from -30 dBm in 2 dB steps until the gain has fallen by 1 dB, with the
+LO at -10 dBm and a 20 MHz beat, and interpolates the 1 dB point in dB. Each gain is read over the beat period from
+70 to 120 ns and must agree with the period 10 ns later within 0.05 dB. The figures are from the record of commit
+b6f4f8e (``runs/compression-curve.txt``), on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 0.9 GHz (dBm)
+     - 2.4 GHz (dBm)
+   * - typ
+     - -12.8
+     - -12.2
+   * - slow_hot
+     - -13.4
+     - -12.0
+
 Block figures at the corners
 ----------------------------
 
@@ -505,10 +527,13 @@ The parameters are read from the file named by ``+model_params=PATH``. ``tests/c
 those of the typical corner at 2.4 GHz. ``+model_seed=N`` seeds the noise and ``+model_noise=0`` turns it off.
 
 The model's agreement with the transistors and its stretch BPSK run are rows of the electrical characteristics.
+The model's compression is fitted through -17 and -10 dBm. At 2.4 GHz its gain falls as the transistors' does
+within 0.15 dB from -30 to -7 dBm at typ and slow_hot, and it puts the 1 dB point at -12.48 and -11.85 dBm against
+the transistors' -12.05 and -11.78 dBm (one-off runs on commit e23728e, ``runs/model_compression_attempts.md``). At
+0.9 GHz the model's fit does not settle at -10 dBm and gives no compression figure (pending list).
 ``make model-curves`` runs the model over records too long for the transistor testbenches, at typ and slow_hot in
-both bands (``runs/model-curves.txt``, 2026-12-21). The input 1 dB compression point is -11.9 dBm at 2.4 GHz and
--11.8 dBm at 0.9 GHz at typ, and -12.7 and -11.8 dBm at slow_hot. The block runs that fit the combiner's and
-detectors' large-signal terms reach -17 dBm, so these points lie beyond the fitted range and are estimates. The
+both bands. Its record, ``runs/model-curves.txt`` (2026-12-21), is of the model before its compression reached
+-10 dBm. The
 baseband output falls with the RF offset through the amplifier's pole, from 23.6 mV at 1 MHz to 20.1 mV at 20 MHz
 and 9.6 mV at 40 MHz at typ and 2.4 GHz (14.7, 10.8 and 3.9 mV at slow_hot).
 
