@@ -18,12 +18,10 @@ cloadn outn 0 2p
 
 .control
 save v(rf) v(lo)
-* the leak settles within about 12 ns of the LO switching on, so the window of 20 periods starts after that
+* the leak of a mismatch sample settles within about 3% some 50 ns after the LO is switched on, so the window of
+* 20 periods starts there
 let tstep = 1/(lo_points*flo)
-let tstop = 12n + 20/flo
-if tstop < 25n
-  let tstop = 25n
-end
+let tstop = 1n*ceil(1e9*(50n + 20/flo))
 tran $&tstep $&tstop 0 $&tstep
 
 * lo at the rf pin over the last 20 lo periods, settled when its last 10 periods agree with the 10 before
@@ -40,7 +38,9 @@ let tone_to = tstop - 10/flo
 let tone_from = tstop - 20/flo
 source $ROOT/benches/measure/tone.ngs
 let settle_before = tone_amp
-let settle_limit = 0.03*leak_v
+* the leak of a small sample moves by a few uV with the time step alone, so 15 uV (0.5% of the leak at 30 dB) is
+* the floor of the check
+let settle_limit = max(0.03*leak_v, 15u)
 source $ROOT/benches/measure/settled.ngs
 source $ROOT/benches/measure/isolation.ngs
 let leakmv = 1000*leak_v

@@ -421,10 +421,12 @@ Isolation at 0.9 GHz read across the LO switch-on
 
 The isolation testbench ran 25 ns and read the leak over the last 20 LO periods, which at 0.9 GHz begin 2.8 ns after
 the LO is switched on. A run of 80 ns at typ read the leak over 8-period windows ending every 10 ns: 114 uV at 10 ns
-and 51.0 to 51.9 uV from 20 ns on at 0.9 GHz, against 112 to 116 uV throughout at 2.4 GHz. The window of 20 periods
-now starts 12 ns after switch-on (the run lasts 12 ns plus 20 periods, and at least 25 ns), and the leak over its
-last 10 periods must agree with the 10 before within 3%, or the row reads unsettled. At typ the two halves now agree
-within 0.75% at 0.9 GHz and 0.28% at 2.4 GHz.
+and 51.0 to 51.9 uV from 20 ns on at 0.9 GHz, against 112 to 116 uV throughout at 2.4 GHz. A window from 12 ns
+still read 3 of 6 mismatch samples at 0.9 GHz unsettled, and runs of 160 ns showed their leak within about 3% of its
+end from 40 to 50 ns on. The window of 20 periods now starts 50 ns after switch-on, and its last 10 periods must
+agree with the 10 before within 3%. Moving the end of the run by less than 1 ns moved the halves of a 40 to 90 uV
+leak by up to 10%, a few uV, which is the resolution of the simulator at the RF pin, so the check has a floor of
+15 uV, 0.5% of the leak at the 30 dB row. Six samples at typ then pass in both bands.
 
 Model's detector currents read before they settled
 --------------------------------------------------

@@ -64,9 +64,9 @@ Testbenches
        only. The figure is the largest step at the three major carries, over 5 mismatch samples.
      - phase_carry_step (own row)
    * - isolation
-     - Transient with the LO on and the RF pin into 50 ohm, 12 ns plus 20 LO periods long and at least 25 ns. The
-       LO at the RF pin is taken over the last 20 LO periods, and its last 10 periods must agree with the 10 before
-       within 3%, or the figure reads unsettled.
+     - Transient with the LO on and the RF pin into 50 ohm, 50 ns plus 20 LO periods long (rounded up to a whole
+       ns). The LO at the RF pin is taken over the last 20 LO periods, and its last 10 periods must agree with the
+       10 before within 3% or 15 uV, or the figure reads unsettled.
      - isolation, and over 20 mismatch samples at typ, isolation_mismatch (own row)
    * - compression
      - 80 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. The gain is taken over the beat period from 20
