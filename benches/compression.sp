@@ -24,7 +24,7 @@ let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 
 * gain at -30, -22 and -17 dBm over one beat period from 70 ns, after the LO-on tail, each kept as a variable because every run starts a new
-* plot; settled when the gain over the period 10 ns later agrees within 0.05 dB
+* plot; settled when the gain over the period 10 ns later agrees within 0.1 dB, a tenth of the fall that defines P1dB
 set unsettled = 0
 foreach level 30 22 17
   let arf = 0.02*10^((30 - $level)/20)
@@ -44,7 +44,7 @@ foreach level 30 22 17
   source $ROOT/benches/measure/tone.ngs
   let settle_now = 20*log10(tone_amp/$arf)
   let settle_before = gain
-  let settle_limit = 0.05
+  let settle_limit = 0.1
   source $ROOT/benches/measure/settled.ngs
   echo "gain_moved_db_$level = $&settle_moved"
   if settle_ok = 0

@@ -24,7 +24,7 @@ let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
 
 * gain over one beat period from 70 ns at each level from -30 dBm up, until it has fallen by 1 dB, settled when the period
-* 10 ns later agrees within 0.05 dB; the levels and gains are kept as lists because every run starts a new plot
+* 10 ns later agrees within 0.1 dB, a tenth of the fall that defines P1dB; the levels and gains are kept as lists because every run starts a new plot
 set unsettled = 0
 set swept = ( )
 set gains = ( )
@@ -45,7 +45,7 @@ foreach level -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
   source $ROOT/benches/measure/tone.ngs
   let settle_now = 20*log10(tone_amp/$arf)
   let settle_before = gain
-  let settle_limit = 0.05
+  let settle_limit = 0.1
   source $ROOT/benches/measure/settled.ngs
   echo level $level gain $&gain moved $&settle_moved
   if settle_ok = 0

@@ -98,6 +98,8 @@ cl2d outn_d 0 2p
 
 .control
 save odp olp vprobep#branch outp_c outn_c outp_d outn_d vddc#branch ina_c
+* Newton from the junction guess fails at fast_cold with the detectors' LO-on draw, so gmin stepping starts at once.
+option noopiter gminfactor=100
 op
 let supply_ma = -1e3*i(vddc)
 echo supply_ma = $&supply_ma

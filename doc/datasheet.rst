@@ -339,7 +339,7 @@ Input compression
 
 ``make compression-curve`` steps the RF from -30 dBm in 2 dB steps until the gain has fallen by 1 dB, with the
 LO at -10 dBm and a 20 MHz beat, and interpolates the 1 dB point in dB. Each gain is read over the beat period from
-70 to 120 ns and must agree with the period 10 ns later within 0.05 dB. The figures are from the record of commit
+70 to 120 ns and must agree with the period 10 ns later within 0.1 dB (every gain of the record agreed within 0.04 dB). The figures are from the record of commit
 b6f4f8e (``runs/compression-curve.txt``), on the extracted core.
 
 .. list-table::

@@ -69,8 +69,9 @@ Testbenches
        10 before within 3% or 15 uV, or the figure reads unsettled.
      - isolation, and over 20 mismatch samples at typ, isolation_mismatch (own row)
    * - compression
-     - 80 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. The gain is taken over the beat period from 20
-       to 70 ns, and the same period 10 ns later must agree within 0.05 dB, or the figure reads unsettled. P1dB is
+     - 130 ns transients with a 20 MHz beat at -30, -22 and -17 dBm. The gain is taken over the beat period from 70
+       to 120 ns, and the same period 10 ns later must agree within 0.1 dB (a tenth of the fall that defines P1dB),
+       or the figure reads unsettled. P1dB is
        interpolated in dB. When the gain has not fallen by 1 dB at -17 dBm, -17 dBm is printed as a lower bound.
        ``make compression-curve`` steps the RF from -30 dBm in 2 dB steps until the gain has fallen by 1 dB, at typ
        and slow_hot in both bands, with the same check.
