@@ -113,16 +113,18 @@ Pins
 Electrical characteristics
 --------------------------
 
-The rows below are from the sign-off run of commit c0e215b on 2026-12-21, kept in ``runs/signoff_corners.md``.
+The rows below are from the sign-off run of commit 9305778 on 2026-12-21, kept in ``runs/signoff_corners.md``.
 Every testbench that contains the core simulates its capacitance-only extraction ("extracted core"), and the loop
-testbench holds only the bias block and the difference amplifier ("schematic"). Rows marked "model" are from the
-SystemVerilog model with its parameters from block runs of the same netlists at each corner, and the logic and flow
-rows are from the trim register's RTL and its routed block. Typical is the worse band at the typical corner, and
-worst is over every corner, band and mismatch sample. The offset and trim rows take 20 mismatch samples at every
-corner, and the offset figures are the mean plus or minus 3 sigma. The compression figure is a lower bound, because
-the testbench stops at -17 dBm. The 1 dB point itself is given below the table. output_common_mode,
-isolation_mismatch, phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are
-rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on the core alone.
+testbench holds only the bias block and the difference amplifier, with copies of the detectors at their LO-on point
+on its inputs ("schematic"). Rows marked "model" are from the SystemVerilog model with its parameters from block
+runs of the same netlists at each corner, and the logic and flow rows are from the trim register's RTL and its
+routed block. Typical is the worse band at the typical corner, and worst is over every corner, band and mismatch
+sample. The offset and trim rows take 20 mismatch samples at every corner, and the offset figures are the mean plus
+or minus 3 sigma. Every LO-on reading is checked for settling by its testbench. The compression figure is a lower
+bound, because the testbench stops at -17 dBm, and the 1 dB point itself is given below the table.
+output_common_mode, amp_headroom, baseband_mismatch, isolation_mismatch, phase_carry_step, register_offset_error,
+register_pins, model_output and model_agreement_low are rows of the project's own, and core_beat is the row of
+``signoff/core.toml`` on the core alone. amp_headroom is missed and stays on the pending list with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +139,13 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
    * - baseband_output
      - at least 10 mV
      - 22.6
-     - 14.0 at slow_hot 2.4 GHz
+     - 14.1 at slow_hot 2.4 GHz
      - met
      - extracted core
    * - isolation
      - at least 30 dB
-     - 58.8
-     - 58.8 at typ 2.4 GHz
+     - 59.0
+     - 59.0 at typ 2.4 GHz
      - met
      - extracted core
    * - compression
@@ -160,14 +162,14 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - extracted core
    * - offset_untrimmed
      - -25 to 25 mV
-     - -9.8 to 10.7 (0.9 GHz)
-     - -11.2 to 12.8 at fast_cold 0.9 GHz
+     - -9.6 to 10.6 (0.9 GHz)
+     - -11.1 to 12.9 at fast_cold 0.9 GHz
      - met
      - extracted core
    * - offset_trimmed
      - -2 to 2 mV
-     - -1.20 to 1.23 (2.4 GHz)
-     - -1.20 to 1.23 at typ 2.4 GHz
+     - -1.18 to 1.20 (2.4 GHz)
+     - -1.23 at slow_hot, 1.23 at fast_cold, 2.4 GHz
      - met
      - extracted core
    * - trim_range
@@ -178,14 +180,14 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - extracted core
    * - trim_step
      - at most 3 mV
-     - 1.54
-     - 1.63 at fast_cold 0.9 GHz sample 2
+     - 1.55
+     - 1.64 at fast_cold 0.9 GHz sample 2
      - met
      - extracted core
    * - phase_range
      - at least 6 deg
      - 12.32
-     - 10.6 at fast_cold
+     - 10.61 at fast_cold
      - met
      - extracted core
    * - phase_step
@@ -208,14 +210,14 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - extracted core
    * - stability_differential
      - at least 50 deg
-     - 89.4
-     - 81.1 at slow_cold
+     - 87.0
+     - 70.2 at slow_cold
      - met
      - schematic
    * - stability_common_mode
      - at least 45 deg
-     - 54.7
-     - 49.1 at fast_cold
+     - 54.6
+     - 48.9 at fast_cold
      - met
      - schematic
    * - startup
@@ -226,8 +228,8 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - extracted core
    * - model_agreement
      - at most 1 dB
-     - +0.22
-     - +0.22 at typ (+0.08 to +0.22)
+     - +0.13
+     - +0.16 at slow_cold (+0.06 to +0.16)
      - met
      - model against extracted core
    * - logic_bench
@@ -262,8 +264,8 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - routed register
    * - offset_drift (stretch)
      - at most 20 uV/C
-     - 22.9 (5 samples)
-     - 22.9 at typ sample 1
+     - 22.1 (5 samples)
+     - 22.1 at typ sample 3
      - missed, pending
      - extracted core
    * - bpsk_model (stretch)
@@ -274,14 +276,26 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - model
    * - output_common_mode
      - -10 to 10 %
-     - -0.77
-     - -1.53 at slow_cold
+     - -3.06
+     - -4.16 at slow_cold
      - met
      - schematic
+   * - amp_headroom
+     - at least 100 mV
+     - 70.1 (0.9 GHz)
+     - -3.5 at slow_cold 0.9 GHz
+     - missed, pending
+     - extracted core
+   * - baseband_mismatch
+     - at least 10 mV
+     - none (slow_hot only)
+     - 11.86 at slow_hot 2.4 GHz sample 8
+     - met
+     - extracted core
    * - isolation_mismatch
      - at least 30 dB
-     - 49.0
-     - 49.0 at typ 0.9 GHz sample 12
+     - 49.2
+     - 49.2 at typ 0.9 GHz sample 12
      - met
      - extracted core
    * - phase_carry_step
@@ -304,14 +318,14 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
      - extracted core and RTL
    * - model_output
      - at least 10 mV
-     - 23.2
-     - 14.2 at slow_hot
+     - 22.9
+     - 14.1 at slow_hot
      - met
      - model
    * - model_agreement_low
      - at least -1 dB
-     - +0.22
-     - +0.08 at slow_cold
+     - +0.13
+     - +0.06 at slow_hot
      - met
      - model against extracted core
    * - core_beat
@@ -324,12 +338,14 @@ rows of the project's own, and core_beat is the row of ``signoff/core.toml`` on 
 .. image:: baseband.png
    :width: 80%
 
-The picture is drawn from ``make baseband`` (``runs/baseband.txt``, 2026-12-21), which runs the beat testbench at the
-four corners in both bands, with the same figures as the sign-off run.
+The picture is drawn from ``make baseband`` (``runs/baseband.txt``, 2026-12-21), which ran the beat testbench at the
+four corners in both bands when it read the beat from 30 to 130 ns. The sign-off run, which reads it from 60 to
+160 ns, gives figures within 0.9% of the picture's.
 
-The trimmed offset is read 40 to 50 ns after the LO is switched on, while the combiner's gate bias and the
-amplifier's input common mode are still settling. For one slow_cold sample that read the trimmed offset about
-0.25 mV lower than it settles (failure notes), and the case is on the pending list.
+The untrimmed offset is read 180 ns after the LO is switched on and the trimmed offset 120 ns after the code change,
+each within 0.1 mV of where it settles, because the LO-on offset has a tail of 40 to 60 ns (pending list). The same
+20 samples at slow_cold and 0.9 GHz read at 200 ns agree with the testbench within 0.032 mV, with the same codes
+(``runs/trim-settling.txt``).
 
 The ripple at f_LO on OUTP - OUTN, taken by the beat testbench over the whole beat period, is 0.26 mV at typical and
 0.47 mV at fast_cold at 0.9 GHz, under the plan's 1 mV, and under 0.04 mV at 2.4 GHz (``runs/baseband.txt``).

@@ -182,9 +182,9 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
        the detectors' rectified current, still settles and rings. One sample's trimmed offset at slow_cold and
        0.9 GHz reads about 0.25 mV lower than it settles.
      - M
-     - None yet. The case is on the pending list (trim_lo_settling), and the cure is a faster common-mode path at
-       the amplifier inputs.
-     - LO-on runs of one sample to 200 ns at slow_cold, kept in the failure notes.
+     - The reads wait until they are settled within 0.1 mV (U5). The faster common-mode path at the amplifier
+       inputs is still open (pending list, lo_on_tail).
+     - ``runs/trim-settling.txt``, and the settling check in every sign-off run.
    * - L1
      - A csn pulse with no sck edge toggled the register's frame flag back, so the next frame counted its bits on
        from the last one. A 32-bit frame after it was dropped, and a 1-bit, an empty and a 31-bit frame loaded a

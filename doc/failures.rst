@@ -296,8 +296,8 @@ nodes see the common mode only through R_F and about 6 pF of their own, which gi
 slow_cold and 0.9 GHz the offset of one sample read -3.09 mV at 50 ns, -2.70 mV at 100 ns and -2.85 mV at 200 ns. At
 2.4 GHz the same sample read -3.12 mV at 50 ns and -2.98 mV at 80 ns. The untrimmed and the trimmed runs carry
 nearly the same error, so the chosen code is off by it, and that sample's trimmed offset at 0.9 GHz is read about
-0.25 mV lower than it settles. Waiting 200 ns would make the LO-on runs four times as long, and the case is on
-the pending list.
+0.25 mV lower than it settles. Waiting 200 ns would make the LO-on runs four times as long. The testbench has since
+been changed to read at 180 ns and 120 ns after the code change, checked for settling (see the notes below).
 
 The amplifier is not the main source. With an ideal amplifier and an ideal servo on the input common mode, the same
 sample still read 0.13 mV off at 50 ns. The combiner's gate difference moves by about 0.2 mV between 20 and 100 ns

@@ -320,26 +320,22 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit c0e215b on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
-empty HOME, 8 cores, ``-j 8``). The whole run took 27.4 minutes and 206 CPU minutes (the shell's user time).
-The three configurations run at once, so the short ones use the cores that the long one leaves idle at its start.
-Each run is one single-threaded process (ngspice, or the model or register testbench in Verilator), and its time is
-the wall time of its run folder with eight or more runs sharing the machine, so it is an upper bound of its own CPU
-time. The flow is the exception: its router runs two threads, and its own log gives about 1.2 CPU seconds for every
-second of its folder time. The sum of the folder times is 212 minutes. The layout's DRC, LVS and extraction, the
-builds of the model and the register, the unit tests and the planted faults (60 s in ``signoff/sixport_i.toml``,
-since the model's own output has a testbench without the transistor beat) take about 3 minutes more.
+The times below are from the sign-off run of commit 9305778 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
+empty HOME, 8 cores, ``-j 8``). The whole run took 36.8 minutes and 282 CPU minutes (the shell's user time). The
+three configurations run at once, so the short ones use the cores that the long one leaves idle at its start. Each
+run is one single-threaded process (ngspice, or the model or register testbench in Verilator), and its time is the
+wall time of its run folder with eight or more runs sharing the machine, so it is an upper bound of its own CPU time.
+The trim testbench prints its own process time as cpu_s: 75.6 s a run on average, 51.2 s at 0.9 GHz and 100.0 s at
+2.4 GHz, and 120.3 s at most. The flow's router runs two threads. The layout's DRC, LVS and extraction, the builds
+of the model and the register, the unit tests and the known-answer decks, and the planted faults (61 s in
+``signoff/sixport_i.toml``) take about 3 minutes more.
 
-The run is within the 30 minutes that CI aims at, but over the 170 to 200 CPU minutes planned for the whole
-specification, because the trim testbench is 135 minutes of it, 51 s a run against the 40 s aimed at, which stays on
-the pending list. Its LO-off staircase holds each of the 128 codes for 40 ns, which the amplifier's output pole and
-the settling check need, and its two LO-on runs last 50 ns each, which is already short of settled (failure notes).
-The same figures took 30.2 minutes and 214 CPU minutes in the sign-off run of commit bc2a078, whose model_output row
-was judged by the whole model testbench, so its fault reran the transistor beat, and 31.4 minutes and 224 CPU
-minutes in that of commit 65917bf, which also built the model in every run of the model and bpsk testbenches. The
-last run, of commit 38aa40e, which changes no simulation, gave the same figures in 32.3 minutes and 244 CPU minutes,
-with the trim testbench at 61 s a run. The CPU time of the same simulations therefore moves by about a fifth between
-runs on this machine, and the whole run can exceed the 30 minutes aimed at, which stays on the pending list.
+The run is over the 30 minutes and the 190 CPU minutes aimed at, so a machine with 2 cores would not end it within
+120 minutes, and the case is on the pending list. The trim testbench is 203 of the 287 minutes of folder time. Its
+reads wait 180 ns after the LO is switched on and 120 ns after the code change, because the LO-on offset has a tail
+of 40 to 60 ns (failure notes), where the sign-off run of commit c0e215b read at 50 ns, unsettled, and took 27.4
+minutes and 206 CPU minutes in all. The first run of this work, of commit 45b2cce, took 38.1 minutes and 283 CPU
+minutes with the same trim testbench.
 
 .. list-table::
    :header-rows: 1
@@ -351,81 +347,81 @@ runs on this machine, and the whole run can exceed the 30 minutes aimed at, whic
      - Total (min)
    * - trim
      - 160
-     - 50.5
-     - 134.8
-   * - compression
-     - 8
-     - 74.2
-     - 9.9
-   * - demod
-     - 8
-     - 81.7
-     - 10.9
-   * - isolation and isolation_mismatch
-     - 48
-     - 14.2
-     - 11.4
+     - 76.0
+     - 202.7
+   * - beat
+     - 18
+     - 46.2
+     - 13.9
    * - drift
      - 5
-     - 81.7
-     - 6.8
-   * - beat
+     - 154.8
+     - 12.9
+   * - isolation and isolation_mismatch
+     - 48
+     - 15.7
+     - 12.6
+   * - compression
      - 8
-     - 79.8
-     - 10.6
-   * - phase
-     - 4
-     - 67.1
-     - 4.5
-   * - core: core_beat
-     - 3
-     - 89.2
-     - 4.5
-   * - startup
-     - 4
-     - 12.8
-     - 0.9
-   * - supply
-     - 2
-     - 14.7
-     - 0.5
-   * - phase_carries
-     - 5
-     - 3.9
-     - 0.3
-   * - loop
-     - 4
-     - 1.8
-     - 0.1
+     - 92.6
+     - 12.4
+   * - demod
+     - 8
+     - 64.1
+     - 8.5
    * - model
      - 4
-     - 71.6
-     - 4.8
-   * - model_output
+     - 74.9
+     - 5.0
+   * - phase
      - 4
-     - 26.7
-     - 1.8
+     - 54.8
+     - 3.7
+   * - core: core_beat
+     - 3
+     - 60.6
+     - 3.0
    * - bpsk
      - 4
-     - 32.3
-     - 2.2
-   * - register_trim
-     - 4
-     - 23.0
-     - 1.5
-   * - logic
-     - 1
-     - 25.3
-     - 0.4
+     - 42.6
+     - 2.8
    * - flow
      - 1
-     - 211.6
-     - 3.5
+     - 135.4
+     - 2.3
+   * - model_output
+     - 4
+     - 31.3
+     - 2.1
+   * - register_trim
+     - 4
+     - 15.5
+     - 1.0
+   * - startup
+     - 4
+     - 9.8
+     - 0.7
+   * - supply
+     - 2
+     - 12.3
+     - 0.4
+   * - logic
+     - 1
+     - 20.1
+     - 0.3
+   * - phase_carries
+     - 5
+     - 2.4
+     - 0.2
+   * - loop
+     - 4
+     - 2.0
+     - 0.1
    * - crossings: beat, loop, startup
      - 5
      - -
-     - 3.0
+     - 2.2
    * - all
-     - 282
+     - 292
      - -
-     - 212.3
+     - 286.7

@@ -58,66 +58,74 @@ that they are from the model.
 
 ## Results
 
-Every figure below is from the sign-off run of commit c0e215b on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
+Every figure below is from the sign-off run of commit 9305778 on 2026-12-21 (`bash .ci/run` in a fresh clone, 8
 cores), whose tables are kept in `runs/signoff_corners.md`. Every testbench that contains the core simulates its
 capacitance-only extraction with the other blocks as schematics ("extracted core" below). The loop testbench holds
-the bias block and the difference amplifier alone, so its rows are from the schematic. The model's rows compare or
-read the SystemVerilog model, whose parameters come from block runs of the same netlists at each corner ("model"),
-the logic rows are from the register's RTL, and the flow rows from the routed register. Typical is the worse band
-at the typical corner. Worst is over the corners typ, slow_hot, slow_cold and fast_cold, and for the mismatch rows
-over their samples (20 for the offset and trim rows, whose figure is the mean plus or minus 3 sigma). The
-compression testbench stops at -17 dBm, so its figure is a lower bound. output_common_mode, isolation_mismatch,
-phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are rows of the
-project's own, and core_beat is the row of `signoff/core.toml`.
+the bias block and the difference amplifier alone, with copies of the detectors at their LO-on point on its inputs,
+so its rows are from the schematic. The model's rows compare or read the SystemVerilog model, whose parameters come
+from block runs of the same netlists at each corner ("model"), the logic rows are from the register's RTL, and the
+flow rows from the routed register. Typical is the worse band at the typical corner. Worst is over the corners typ,
+slow_hot, slow_cold and fast_cold, and for the mismatch rows over their samples (20 for the offset and trim rows,
+whose figure is the mean plus or minus 3 sigma). Every LO-on reading is checked for settling by its testbench, which
+fails the run while it still moves. The compression testbench stops at -17 dBm, so its figure is a lower bound, and
+`make compression-curve` gives the 1 dB point itself: -12.2 dBm at typ and -12.0 dBm at slow_hot at 2.4 GHz, -12.8 and
+-13.4 dBm at 0.9 GHz (`runs/compression-curve.txt`). output_common_mode, amp_headroom, baseband_mismatch,
+isolation_mismatch, phase_carry_step, register_offset_error, register_pins, model_output and model_agreement_low are
+rows of the project's own, and core_beat is the row of `signoff/core.toml`.
 
 | Row | Limit | Typical | Worst | Status | From |
 |---|---|---|---|---|---|
-| baseband_output | at least 10 mV | 22.6 | 14.0 at slow_hot 2.4 GHz | met | extracted core |
-| isolation | at least 30 dB | 58.8 | 58.8 at typ 2.4 GHz | met | extracted core |
+| baseband_output | at least 10 mV | 22.6 | 14.1 at slow_hot 2.4 GHz | met | extracted core |
+| isolation | at least 30 dB | 59.0 | 59.0 at typ 2.4 GHz | met | extracted core |
 | compression | at least -22 dBm | -17.0 (lower bound) | -17.0 (lower bound) | met | extracted core |
 | supply_current | at most 15 mA | 10.7 | 10.7 at typ 2.4 GHz | met | extracted core |
-| offset_untrimmed | -25 to 25 mV | -9.8 to 10.7 (0.9 GHz) | -11.2 to 12.8 at fast_cold 0.9 GHz | met | extracted core |
-| offset_trimmed | -2 to 2 mV | -1.20 to 1.23 (2.4 GHz) | -1.20 to 1.23 at typ 2.4 GHz | met | extracted core |
+| offset_untrimmed | -25 to 25 mV | -9.6 to 10.6 (0.9 GHz) | -11.1 to 12.9 at fast_cold 0.9 GHz | met | extracted core |
+| offset_trimmed | -2 to 2 mV | -1.18 to 1.20 (2.4 GHz) | -1.23 at slow_hot, 1.23 at fast_cold, 2.4 GHz | met | extracted core |
 | trim_range | at least 30 mV | 69.7 | 46.9 at slow_cold 0.9 GHz sample 20 | met | extracted core |
-| trim_step | at most 3 mV | 1.54 | 1.63 at fast_cold 0.9 GHz sample 2 | met | extracted core |
-| phase_range | at least 6 deg | 12.32 | 10.6 at fast_cold | met | extracted core |
+| trim_step | at most 3 mV | 1.55 | 1.64 at fast_cold 0.9 GHz sample 2 | met | extracted core |
+| phase_range | at least 6 deg | 12.32 | 10.61 at fast_cold | met | extracted core |
 | phase_step | at most 0.5 deg | 0.255 | 0.289 at slow_hot | met | extracted core |
 | function_typical | at least 5 mV | 45.9 | 45.9 at typ 2.4 GHz | met | extracted core |
 | function | at least 5 mV | 45.9 | 26.5 at slow_hot 2.4 GHz | met | extracted core |
-| stability_differential | at least 50 deg | 89.4 | 81.1 at slow_cold | met | schematic |
-| stability_common_mode | at least 45 deg | 54.7 | 49.1 at fast_cold | met | schematic |
+| stability_differential | at least 50 deg | 87.0 | 70.2 at slow_cold | met | schematic |
+| stability_common_mode | at least 45 deg | 54.6 | 48.9 at fast_cold | met | schematic |
 | startup | at most 5 us | 0.988 | 1.12 at slow_cold | met | extracted core |
-| model_agreement | at most 1 dB | +0.22 | +0.22 at typ (+0.08 to +0.22) | met | model against extracted core |
+| model_agreement | at most 1 dB | +0.13 | +0.16 at slow_cold (+0.06 to +0.16) | met | model against extracted core |
 | logic_bench | at most 0 | 0 of 167 checks | 0 | met | RTL and model |
 | logic_reset | at most 0 | 0 of 61 bits | 0 | met | RTL |
 | flow_setup_slack | at least 0 ns | 22.7 | 22.7 over slow and fast | met | routed register |
 | flow_hold_slack | at least 0 ns | 0.094 | 0.094 at fast | met | routed register |
 | flow_violations | at most 0 | 0 | 0 | met | routed register |
-| offset_drift (stretch) | at most 20 uV/C | 22.9 (5 samples) | 22.9 at typ sample 1 | missed, pending | extracted core |
+| offset_drift (stretch) | at most 20 uV/C | 22.1 (5 samples) | 22.1 at typ sample 3 | missed, pending | extracted core |
 | bpsk_model (stretch) | at most 0 | 0 | 0 at every corner | met | model |
-| output_common_mode | -10 to 10 % | -0.77 | -1.53 at slow_cold | met | schematic |
-| isolation_mismatch | at least 30 dB | 49.0 | 49.0 at typ 0.9 GHz sample 12 | met | extracted core |
+| output_common_mode | -10 to 10 % | -3.06 | -4.16 at slow_cold | met | schematic |
+| amp_headroom | at least 100 mV | 70.1 (0.9 GHz) | -3.5 at slow_cold 0.9 GHz | missed, pending | extracted core |
+| baseband_mismatch | at least 10 mV | none (slow_hot only) | 11.86 at slow_hot 2.4 GHz sample 8 | met | extracted core |
+| isolation_mismatch | at least 30 dB | 49.2 | 49.2 at typ 0.9 GHz sample 12 | met | extracted core |
 | phase_carry_step | at most 0.5 deg | 0.372 | 0.372 at typ sample 4 | met | extracted core |
 | register_offset_error | -0.5 to 0.5 mV | 0.0001 | 0.0015 at slow_cold | met | extracted core and RTL |
 | register_pins | at most 0 | 0 | 0 | met | extracted core and RTL |
-| model_output | at least 10 mV | 23.2 | 14.2 at slow_hot | met | model |
-| model_agreement_low | at least -1 dB | +0.22 | +0.08 at slow_cold | met | model against extracted core |
+| model_output | at least 10 mV | 22.9 | 14.1 at slow_hot | met | model |
+| model_agreement_low | at least -1 dB | +0.13 | +0.06 at slow_hot | met | model against extracted core |
 | core_beat | at least 1.5 uA | 2.96 | 1.80 at slow_hot | met | extracted core |
 
-The trim testbench reads the LO-on offsets 40 to 50 ns after the LO is switched on, while the combiner's gate bias
-and the amplifier's input common mode are still settling. That read the trimmed offset of one slow_cold sample about
-0.25 mV lower than it settles (one-off runs of that sample to 200 ns, in `doc/failures.rst`), and the case is on the
-pending list.
+The amplifier's tail has too little headroom once the detectors' LO-on draw lowers its inputs (amp_headroom), and no
+lift of the inputs serves both the tail and the PMOS sources on the same node at slow_hot, so that row stays on the
+pending list with its attempts. The LO-on offset settles with a tail of 40 to 60 ns, from the amplifier's input
+common mode and from lobuf's gate bias, so the trim testbench reads 180 ns after the LO is switched on and 120 ns
+after the code change. The same 20 samples at slow_cold and 0.9 GHz read at 200 ns agree with it within 0.032 mV
+(`runs/trim-settling.txt`). The LO at the combiner gates still follows the pin level and the band (36 to 119 mV
+over -13 to -7 dBm, `benches/lo_at_gates.sp`), and a limiting drive that holds it at every crossing has not been
+found (`runs/lo_drive_attempts.md`).
 
 `signoff/crossings.toml` keeps the cases that failed once at the crossings of transistors, passives, supply and
 temperature (`make crossings`, `runs/crossings.txt`). The baseband output at ss, 85 C and 1.08 V with fast passives
-is 10.07 mV at 2.4 GHz since the balun was mended, the least margin of any crossing. The output common mode and
-start-up at the two hot crossings at 1.08 V pass since the CMFB was mended. All three configurations,
-`signoff/sixport_i.toml`, `signoff/core.toml` and `signoff/crossings.toml`, end SIGNOFF PASS. The pending list holds
-only rows of the project's own: the LO window at the combiner gates, the stretch row offset_drift, the LO-on
-settling of the trim testbench, the CPU time of two testbenches and the time of the whole run, which took 27.4 minutes
-in the sign-off run of commit c0e215b and 32.3 minutes with the same figures in that of commit 38aa40e, each with
-its reason.
+is 10.06 mV at 2.4 GHz, the least margin of any crossing. `signoff/core.toml` and `signoff/crossings.toml` end SIGNOFF
+PASS, and `signoff/sixport_i.toml` ends SIGNOFF OPEN on amp_headroom alone. The pending list, `signoff/pending`,
+holds that row, the LO drive and its rows, the combiner's load control, the LO-on tail, the testbenches without a
+settling check yet, the model's compression at 0.9 GHz, the stretch row offset_drift and the CPU time, each with its
+reason. The whole run took 36.8 minutes and 282 CPU minutes on 8 cores, over the 30 minutes and 190 CPU minutes
+aimed at, because of the trim testbench's late reads.
 
 ## Use
 
