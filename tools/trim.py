@@ -28,7 +28,7 @@ EDGE_NS = 2
 SWEEP_STEP_NS = 5
 # as in benches/lo_timestep.spice; against 40 points a period, the LO-on offset of one sample moved by 20 uV or less
 # (typ at 2.4 GHz, slow_cold)
-POINTS_PER_PERIOD = int(os.environ.get("TRIM_POINTS", 14))
+POINTS_PER_PERIOD = 14
 FALLBACK = "transient op started"
 
 
@@ -202,9 +202,7 @@ def residual(levels):
     latest, middle, earliest = levels
     step, before = latest - middle, middle - earliest
     # steps at the level of the simulator's rounding say nothing of their ratio
-    if abs(step) + abs(before) <= SETTLED_READ_V / 20:
-        return abs(step) + abs(before)
-    if step * before <= 0:
+    if step * before <= 0 or abs(step) + abs(before) <= SETTLED_READ_V / 20:
         return abs(step) + abs(before)
     if abs(step) >= abs(before):
         return math.inf
