@@ -22,9 +22,10 @@ cloadn outn 0 2p
 save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
+set measure_dir = $ROOT/benches/measure
 
-* gain at -30, -22 and -17 dBm over one beat period from 70 ns, after the LO-on tail, each kept as a variable because every run starts a new
-* plot; settled when the gain over the period 10 ns later agrees within 0.1 dB, a tenth of the fall that defines P1dB
+* gain at -30, -22 and -17 dBm from 70 ns, after the LO-on tail, each kept as a variable because every run starts a
+* new plot
 set unsettled = 0
 foreach level 30 22 17
   let arf = 0.02*10^((30 - $level)/20)
@@ -34,18 +35,11 @@ foreach level 30 22 17
   tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let tone_from = 70n
-  let tone_to = 120n
-  source $ROOT/benches/measure/tone.ngs
-  let gain = 20*log10(tone_amp/$arf)
+  let gain_from = 70n
+  let gain_input_v = $arf
+  source $ROOT/benches/measure/beat_gain.ngs
+  let gain = gain_db
   set gain_$level = "$&gain"
-  let tone_from = 80n
-  let tone_to = 130n
-  source $ROOT/benches/measure/tone.ngs
-  let settle_now = 20*log10(tone_amp/$arf)
-  let settle_before = gain
-  let settle_limit = 0.1
-  source $ROOT/benches/measure/settled.ngs
   echo "gain_moved_db_$level = $&settle_moved"
   if settle_ok = 0
     set unsettled = 1

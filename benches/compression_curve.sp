@@ -22,9 +22,10 @@ cloadn outn 0 2p
 save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
+set measure_dir = $ROOT/benches/measure
 
-* gain over one beat period from 70 ns at each level from -30 dBm up, until it has fallen by 1 dB, settled when the period
-* 10 ns later agrees within 0.1 dB, a tenth of the fall that defines P1dB; the levels and gains are kept as lists because every run starts a new plot
+* gain from 70 ns at each level from -30 dBm up, until it has fallen by 1 dB; the levels and gains are kept as lists
+* because every run starts a new plot
 set unsettled = 0
 set swept = ( )
 set gains = ( )
@@ -36,17 +37,10 @@ foreach level -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
   tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let tone_from = 70n
-  let tone_to = 120n
-  source $ROOT/benches/measure/tone.ngs
-  let gain = 20*log10(tone_amp/$arf)
-  let tone_from = 80n
-  let tone_to = 130n
-  source $ROOT/benches/measure/tone.ngs
-  let settle_now = 20*log10(tone_amp/$arf)
-  let settle_before = gain
-  let settle_limit = 0.1
-  source $ROOT/benches/measure/settled.ngs
+  let gain_from = 70n
+  let gain_input_v = $arf
+  source $ROOT/benches/measure/beat_gain.ngs
+  let gain = gain_db
   echo level $level gain $&gain moved $&settle_moved
   if settle_ok = 0
     set unsettled = 1

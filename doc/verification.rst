@@ -164,6 +164,9 @@ runs with ``source`` after setting their inputs. Every script is also run by a k
    * - ``phase_step.ngs``
      - size of a phase step the short way round (phase range and step)
      - 179 to -179 degrees in both orders, a half turn, rising and falling steps
+   * - ``beat_gain.ngs``
+     - gain of a beat against the RF level in dB, and its move over the beat period 10 ns later (compression)
+     - a steady 3 mV beat against 20 mV, and a growing one that fails the check
    * - ``isolation.ngs``
      - LO at the pin over the LO leak, in dB
      - 1 mV of leak gives 40 dB
