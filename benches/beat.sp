@@ -24,7 +24,6 @@ cloadn outn 0 2p
 save v(outp) v(outn) @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vds] @n.xdut.xamp.xa.xm5.nsg13_lv_nmos[vdss]
 let tstep = 1/(lo_points*flo)
 tran $&tstep 160n 0 $&tstep
-let vd = v(outp) - v(outn)
 
 * beat and lo ripple over one whole beat period, from 60 ns, when the amplifier's input common mode has mostly settled
 * a shorter window holds part of a beat period, whose slope then leaks into the f_LO component
