@@ -108,9 +108,9 @@ phase-codes:
 	  grep -h "^code \|^trim level " build/phase-codes/spec/phase/typ/run.log; } > runs/phase_codes.txt
 
 staircase:
-	signoff sim $(CONFIG) trim --corner typ --at flo=2.4e9 --samples 2 -j 1 --out build/staircase
-	{ echo "# written by make $@ at commit $$(git rev-parse --short HEAD) from $(CONFIG) on $$(date -u +%F), trim testbench at typ, 2.4 GHz, mismatch sample 1"; \
-	  sed -n '/^sweep, mV at each code/,$$p' build/staircase/spec/trim/typ_flo_2400000000.0_sample_1/trim.log; } > runs/trim_staircase.txt
+	signoff sim $(CONFIG) trim --corner typ --at flo=2.4e9 --samples 0 -j 1 --out build/staircase
+	{ echo "# written by make $@ at commit $$(git rev-parse --short HEAD) from $(CONFIG) on $$(date -u +%F), trim testbench at typ, 2.4 GHz, nominal"; \
+	  sed -n '/^sweep, mV at each code/,$$p' build/staircase/spec/trim/typ_flo_2400000000.0/trim.log; } > runs/trim_staircase.txt
 
 # the model's parameter file for testbenches that take no corner, from the model testbench at typ and 2.4 GHz
 model-params: model

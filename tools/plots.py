@@ -96,7 +96,7 @@ def staircase():
     axis.axhline(values[64], color="grey", linewidth=0.6)
     axis.set_xlabel("ATRIM code")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title("Offset trim staircase, LO off, typ, 2.4 GHz, one mismatch sample, extracted core", fontsize=9)
+    axis.set_title("Offset trim staircase, LO off, typ, 2.4 GHz, nominal, extracted core", fontsize=9)
     save(figure, "trim_staircase.png")
 
 
