@@ -338,9 +338,11 @@ register_pins, model_output and model_agreement_low are rows of the project's ow
 .. image:: baseband.png
    :width: 80%
 
-The picture is drawn from ``make baseband`` (``runs/baseband.txt``, 2026-12-21), which ran the beat testbench at the
-four corners in both bands when it read the beat from 30 to 130 ns. The sign-off run, which reads it from 60 to
-160 ns, gives figures within 0.9% of the picture's.
+The picture is drawn from ``make baseband`` (``runs/baseband.txt``, commit ab0830b), which runs the beat testbench at
+the four corners in both bands and gives the same figures as the sign-off run of commit 9305778. The record also holds
+10 mismatch samples of every corner and band. At slow_cold and 0.9 GHz the output level drifts under the beat by
+2.24 mV on the nominal sample, 4.9% of the beat against the testbench's 5%, and by up to 6.0 mV in 4 of the 10
+samples, which then read unsettled, because the amplifier's tail sits at its knee there (amp_headroom, pending list).
 
 The untrimmed offset is read 180 ns after the LO is switched on and the trimmed offset 120 ns after the code change,
 each within 0.1 mV of where it settles, because the LO-on offset has a tail of 40 to 60 ns (pending list). The same
@@ -348,7 +350,8 @@ each within 0.1 mV of where it settles, because the LO-on offset has a tail of 4
 (``runs/trim-settling.txt``).
 
 The ripple at f_LO on OUTP - OUTN, taken by the beat testbench over the whole beat period, is 0.26 mV at typical and
-0.47 mV at fast_cold at 0.9 GHz, under the plan's 1 mV, and under 0.04 mV at 2.4 GHz (``runs/baseband.txt``).
+0.47 mV at fast_cold at 0.9 GHz, under the plan's 1 mV, and under 0.04 mV at 2.4 GHz (``runs/baseband.txt``, commit
+ab0830b).
 
 Input compression
 -----------------
@@ -454,9 +457,9 @@ searched for each band, corner and mismatch sample.
 .. image:: trim_staircase.png
    :width: 80%
 
-The phase of every PTRIM code is from the phase testbench at typ (``make phase-codes``, ``runs/phase_codes.txt``), and
-the staircase from the trim testbench at typ, 2.4 GHz, for its first mismatch sample (``make staircase``,
-``runs/trim_staircase.txt``), both run on 2026-12-21.
+The phase of every PTRIM code is from the phase testbench at typ (``make phase-codes``, ``runs/phase_codes.txt``,
+commit ffd1a5f), and the staircase from the trim testbench at typ and 2.4 GHz, nominal (``make staircase``,
+``runs/trim_staircase.txt``, commit 1aa7e1b).
 
 Trim register
 -------------

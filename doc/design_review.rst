@@ -66,7 +66,7 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - M
      - About 6 pF at each virtual ground, with the loop compensated with it in place.
      - The beat bench prints the ripple at f_LO over the whole beat period, under 1 mV at every corner
-       (``runs/baseband.txt``, ``make baseband``, 2026-12-21). The loop bench includes the capacitors.
+       (``runs/baseband.txt``, ``make baseband``, commit ab0830b). The loop bench includes the capacitors.
    * - R7
      - ATRIM LSB window misstated.
      - M

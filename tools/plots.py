@@ -27,12 +27,13 @@ def records(name):
     return lines
 
 
-def figures(text):
-    values = {}
+def summary_figure(text, name):
+    """One figure of a testbench's summary line; the others may be ranges over repeated measures."""
     for item in text.split(","):
-        name, _, value = item.strip().partition("=")
-        values[name] = float(value)
-    return values
+        key, _, value = item.strip().partition("=")
+        if key == name:
+            return float(value)
+    raise SystemExit(f"plots: a summary line has no {name}")
 
 
 def baseband():
@@ -40,7 +41,7 @@ def baseband():
     for line in records("baseband.txt"):
         found = BEAT_LINE.match(line)
         if found:
-            amplitudes[found[1], float(found[2])] = figures(found[3])["amp_mv"]
+            amplitudes[found[1], float(found[2])] = summary_figure(found[3], "amp_mv")
     bands = sorted({band for _, band in amplitudes})
     missing = [(corner, band) for corner in CORNERS for band in bands if (corner, band) not in amplitudes]
     if len(bands) != 2 or missing:
