@@ -378,7 +378,7 @@ b6f4f8e (``runs/compression-curve.txt``), on the extracted core.
 Block figures at the corners
 ----------------------------
 
-The block testbenches were run by ``make blocks`` on 2026-12-21 and recorded in ``runs/blocks.txt``, on the
+The block testbenches were run by ``make blocks`` at commit 3d6f075 and recorded in ``runs/blocks.txt``, on the
 schematic. The balun figures are at 0.9 GHz. The core testbench drives the combiner from ideal 200 ohm sources (90 mV
 at 0.9 GHz, 80 mV at 2.4 GHz), so its LO at the gates is not the LO that lobuf delivers, and holds the detector
 outputs at the virtual-ground level. Each cell gives typ, slow_hot, slow_cold and fast_cold in that order.

@@ -10,7 +10,7 @@ margins (cases U1 to U6), and the plans made for them were reviewed before they 
 short runs (cases V1 to V12 on four plans, W1 to W4 on a second plan for the amplifier's inputs). Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
-2026-12-21), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-21), and the first cut's
+commit 3d6f075), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-21), and the first cut's
 ripple and baseband figures from the sign-off run of commit 5ce69fd kept in ``runs/signoff_first_cut.md``. The 7 mV of D1 is
 from a start-up testbench of the amplifier alone with XM3 and XM4 taken out, and the 4.8 mS of R5 from an operating
 point of the balun with an ideal 10 uA reference, both run once at typical.
@@ -60,7 +60,7 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - The balun bench prints the smallest common-gate current as a share of its mean, and the output balance
        (0.55 and 0.28 dB at typical). An operating point of the balun with a 10 uA reference gives 4.8 mS for the
        common-gate device. With the lower shunt and the balun's loads that follow the NMOS gm, the common-gate device
-       keeps at least 0.52 of its mean current at slow_cold (``runs/blocks.txt``, ``make blocks``, 2026-12-21).
+       keeps at least 0.52 of its mean current at slow_cold (``runs/blocks.txt``, ``make blocks``, commit 3d6f075).
    * - R6
      - The detectors' LO-frequency current gave 3 to 6 mV of differential ripple at the output.
      - M
