@@ -22,7 +22,6 @@ cloadn outn 0 2p
 save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
-set measure_dir = $ROOT/benches/measure
 
 * gain at -30, -22 and -17 dBm from 70 ns, after the LO-on tail, each kept as a variable because every run starts a
 * new plot
@@ -35,9 +34,17 @@ foreach level 30 22 17
   tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let gain_from = 70n
+  let tone_from = 70n
+  let tone_to = 120n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp = tone_amp
+  let tone_from = 80n
+  let tone_to = 130n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp_later = tone_amp
   let gain_input_v = $arf
   source $ROOT/benches/measure/beat_gain.ngs
+  source $ROOT/benches/measure/settled.ngs
   let gain = gain_db
   set gain_$level = "$&gain"
   echo "gain_moved_db_$level = $&settle_moved"

@@ -22,7 +22,6 @@ cloadn outn 0 2p
 save v(outp) v(outn)
 let tstep = 1/(lo_points*flo)
 set tstep = $&tstep
-set measure_dir = $ROOT/benches/measure
 
 * gain from 70 ns at each level from -30 dBm up, until it has fallen by 1 dB; the levels and gains are kept as lists
 * because every run starts a new plot
@@ -37,9 +36,17 @@ foreach level -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4
   tran $tstep 130n 0 $tstep
   let tone_signal = v(outp) - v(outn)
   let tone_f = fbeat
-  let gain_from = 70n
+  let tone_from = 70n
+  let tone_to = 120n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp = tone_amp
+  let tone_from = 80n
+  let tone_to = 130n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp_later = tone_amp
   let gain_input_v = $arf
   source $ROOT/benches/measure/beat_gain.ngs
+  source $ROOT/benches/measure/settled.ngs
   let gain = gain_db
   echo level $level gain $&gain moved $&settle_moved
   if settle_ok = 0

@@ -532,3 +532,11 @@ fast_cold in the sign-off run of commit 45b2cce: Newton from the junction guess,
 failed, and the transient operating point stopped with a time step too small. Starting gmin stepping at once
 (``option noopiter gminfactor=100``, as in the phase testbench) converges at the four corners, with 90.1 and 48.9
 degrees at fast_cold.
+
+Nested measure script lost its path in a clean clone
+----------------------------------------------------
+
+A measure script for the compression gain sourced ``tone.ngs`` and ``settled.ngs`` through a folder held in an
+ngspice variable. It passed in the working tree, whose path is in lower case, and failed its known-answer deck in a
+fresh clone under ``/tmp/ci.rOdi``, because ngspice lowers the case of a variable's value and looked for
+``/tmp/ci.rodi``. The scripts now source no other script, and every deck sources each one by its literal path.

@@ -142,7 +142,8 @@ Measures in the decks
 ---------------------
 
 The formulas that the decks apply to their waveforms are ngspice scripts in ``benches/measure/``, which each deck
-runs with ``source`` after setting their inputs. Every script is also run by a known-answer deck in
+runs with ``source`` after setting their inputs. The scripts source no other script, because ngspice lowers the case
+of a path held in a variable. Every script is also run by a known-answer deck in
 ``tools/known/`` on ideal signals, and ``tools/test_deck_measures.py`` (``make test``) checks the answers.
 
 .. list-table::
@@ -165,7 +166,7 @@ runs with ``source`` after setting their inputs. Every script is also run by a k
      - size of a phase step the short way round (phase range and step)
      - 179 to -179 degrees in both orders, a half turn, rising and falling steps
    * - ``beat_gain.ngs``
-     - gain of a beat against the RF level in dB, and its move over the beat period 10 ns later (compression)
+     - gain of a beat against the RF level in dB, and the same gain over the beat period 10 ns later (compression)
      - a steady 3 mV beat against 20 mV, and a growing one that fails the check
    * - ``isolation.ngs``
      - LO at the pin over the LO leak, in dB

@@ -155,6 +155,6 @@ def test_drift_under_a_beat_keeps_its_sign(tmp_path):
 
 def test_beat_gain_and_its_settling(tmp_path):
     figures = run_deck("beat_gain.sp", tmp_path)
-    assert figures["steady_gain_db"] == pytest.approx(20 * math.log10(3e-3 / 0.02), abs=0.02)
-    assert figures["steady_ok"] == 1
-    assert figures["growing_ok"] == 0
+    assert figures["gain_db_flat"] == pytest.approx(20 * math.log10(3e-3 / 0.02), abs=0.02)
+    assert figures["ok_flat"] == 1
+    assert figures["ok_grow"] == 0

@@ -5,17 +5,23 @@ bgrow grow 0 v = 2m + 3m*(1 + (time - 70n)/60n)*sin(2*pi*20e6*time + 0.4)
 rgrow grow 0 1k
 
 .control
-set measure_dir = $ROOT/benches/measure
 tran 29.76p 130n 0 29.76p
 let tone_f = 20e6
-let gain_from = 70n
 let gain_input_v = 0.02
-let tone_signal = v(flat)
-source $measure_dir/beat_gain.ngs
-echo "steady_gain_db = $&gain_db"
-echo "steady_ok = $&settle_ok"
-let tone_signal = v(grow)
-source $measure_dir/beat_gain.ngs
-echo "growing_ok = $&settle_ok"
+foreach wave flat grow
+  let tone_signal = v($wave)
+  let tone_from = 70n
+  let tone_to = 120n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp = tone_amp
+  let tone_from = 80n
+  let tone_to = 130n
+  source $ROOT/benches/measure/tone.ngs
+  let gain_amp_later = tone_amp
+  source $ROOT/benches/measure/beat_gain.ngs
+  source $ROOT/benches/measure/settled.ngs
+  echo "gain_db_$wave = $&gain_db"
+  echo "ok_$wave = $&settle_ok"
+end
 .endc
 .end
