@@ -339,7 +339,8 @@ The run is over the 30 minutes and the 190 CPU minutes aimed at, so a machine wi
 reads wait 180 ns after the LO is switched on and 120 ns after the code change, because the LO-on offset has a tail
 of 40 to 60 ns (failure notes), where the sign-off run of commit c0e215b read at 50 ns, unsettled, and took 27.4
 minutes and 206 CPU minutes in all. The first run of this work, of commit 45b2cce, took 38.1 minutes and 283 CPU
-minutes with the same trim testbench.
+minutes with the same trim testbench, and the run of commit b409d50 gave the same figures in 29.6 minutes and 224 CPU
+minutes.
 
 .. list-table::
    :header-rows: 1
