@@ -264,8 +264,8 @@ register_pins, model_output and model_agreement_low are rows of the project's ow
      - routed register
    * - offset_drift (stretch)
      - at most 20 uV/C
-     - 22.1 (5 samples)
-     - 22.1 at typ sample 3
+     - 22.1 at 2.4 GHz (5 samples)
+     - 22.1 at typ sample 3, 2.4 GHz; also missed, by more, at 0.9 GHz, which the testbench does not run
      - missed, pending
      - extracted core
    * - bpsk_model (stretch)
@@ -570,13 +570,15 @@ Error budget
 
 The offset is OUTP - OUTN with the LO on and the RF off, at code 64 before trim. ``make offset-split`` splits it for
 the 20 mismatch samples of the sign-off seeds at typ and fast_cold, 0.9 GHz, and records the run in
-``runs/offset-split.txt`` (2026-12-21). For each sample, copies of the netlist keep the mismatch of one group of
+``runs/offset-split.txt`` (commit 55427b0). For each sample, copies of the netlist keep the mismatch of one group of
 blocks and switch it off elsewhere (the kit's per-device ``mm_ok``), and each part is that copy's offset less the
 offset with no mismatch at all. LO self-mixing is the part of balun, lobuf and combiner, whose LO-off part is zero,
 so it is the LO leaking to the RF node and the LO imbalance between S1 and S2. The detector part holds both
 detectors and their bias replica. The split runs on the schematic, because its groups are the schematic's
-subcircuits, while the offset rows themselves are judged with the core extracted. The parts add in variance to
-within about 15% of the total, because the groups interact under the LO.
+subcircuits, while the offset rows themselves are judged with the core extracted. The parts' sigmas add in
+variance to 14 to 18% more than the measured totals, with the LO off as well as on, because over these 20 samples
+the detector part is correlated with the LO and amplifier parts by -0.2 to -0.3 (each sample's figures in the same
+run).
 
 .. list-table:: One sigma over 20 samples, mV, 0.9 GHz
    :header-rows: 1
@@ -590,56 +592,56 @@ within about 15% of the total, because the groups interact under the LO.
      - typ, LO off
      - fast_cold, LO off
    * - Detector mismatch (M5, M6, replica)
-     - 3.37
-     - 0.92
-     - 4.50
-     - 0.83
-     - 2.02
-     - 2.60
+     - 2.98
+     - 0.71
+     - 3.56
+     - 1.13
+     - 1.91
+     - 2.45
    * - LO self-mixing (balun, lobuf, combiner)
-     - 2.07
-     - 0.97
-     - 2.85
-     - 0.86
+     - 2.72
+     - 0.59
+     - 2.43
+     - 0.48
      - 0.00
      - 0.00
    * - Difference amplifier
-     - 1.23
-     - 0.39
-     - 1.24
-     - 0.26
-     - 1.23
-     - 1.20
+     - 1.88
+     - 0.32
+     - 1.84
+     - 0.47
+     - 1.99
+     - 1.92
    * - atrim at mid code
-     - 0.06
-     - 0.03
-     - 0.06
-     - 0.02
-     - 0.06
-     - 0.06
-   * - bias
      - 0.07
      - 0.03
-     - 0.06
+     - 0.08
      - 0.02
+     - 0.07
+     - 0.07
+   * - bias
+     - 0.09
+     - 0.03
+     - 0.05
+     - 0.01
      - 0.01
      - 0.00
    * - Total, measured
-     - 4.47
+     - 3.78
      - 0.37
-     - 6.37
-     - 0.38
-     - 1.98
-     - 2.44
+     - 4.11
+     - 0.35
+     - 2.33
+     - 2.67
 
 The totals after trim are measured again at the code that the trim testbench chooses for each sample. They are close
 to the quantisation of an LSB near 1.2 mV (0.35 mV), because one code cancels the sum of every part. The parts after
 trim are not measured one by one. Each is the part before trim scaled by the sample's trimmed total over its total
 before trim, so the column is a bookkeeping of the residue and not a measurement. These shares are correlated and do
-not add in variance to the total. The detector and the LO path set the offset before trim at every corner, and both
-scale with the detectors' K and the LO at their gates, so the offset is largest at fast_cold and 0.9 GHz. The
-planned budget (4.0, 3.0 and 2.0 mV for the detectors, the LO self-mixing and the amplifier at typical, 5.5 mV
-in all) is met by every part.
+not add in variance to the total. The detector and the LO path set the offset before trim. The detector part grows
+from typ to fast_cold, and the offset before trim is largest at fast_cold and 0.9 GHz (offset_untrimmed). The
+planned budget (4.0, 3.0 and 2.0 mV for the detectors, the LO self-mixing and the amplifier at typical, 5.5 mV in
+all) is met by every part.
 
 Layout
 ------

@@ -7,7 +7,7 @@ corners were read again (cases S1 to S5), and the change of the detector that th
 before it was built, by hand and with single-device runs (cases T1 to T3). Cases K1 to K3 were found while the
 corners were closed, and L1 while the trim register was verified. The signed-off channel was read again for its
 margins (cases U1 to U6), and the plans made for them were reviewed before they were built, by hand calculation and
-short runs (cases V1 to V12 on four plans, W1 to W4 on a second plan for the amplifier's inputs). Each finding is kept with its failing case,
+short runs (cases V1 to V12 on four plans, W1 to W4 on a second plan for the amplifier's inputs). A reading of the datasheet against the design found X1. Each finding is kept with its failing case,
 its severity, the fix that the design carries and the bench that shows the fix. Severity is S (the specification
 is missed) or M (a margin or a measurement is wrong). Block figures in the last column are from ``runs/blocks.txt`` (``make blocks``,
 commit 3d6f075), crossing figures from ``runs/crossings.txt`` (``make crossings``, 2026-12-21), and the first cut's
@@ -318,3 +318,9 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - M
      - Not built (U1).
      - ``runs/diffamp_lift_attempts.md``.
+   * - X1
+     - The error budget was of an earlier design (4.47 against 3.78 mV at typ), and offset_drift's 22.1 uV/C did
+       not say that it is at 2.4 GHz alone.
+     - M
+     - Split rerun, band named.
+     - ``runs/offset-split.txt`` (commit 55427b0).

@@ -96,7 +96,7 @@ rows of the project's own, and core_beat is the row of `signoff/core.toml`.
 | flow_setup_slack | at least 0 ns | 22.7 | 22.7 over slow and fast | met | routed register |
 | flow_hold_slack | at least 0 ns | 0.094 | 0.094 at fast | met | routed register |
 | flow_violations | at most 0 | 0 | 0 | met | routed register |
-| offset_drift (stretch) | at most 20 uV/C | 22.1 (5 samples) | 22.1 at typ sample 3 | missed, pending | extracted core |
+| offset_drift (stretch) | at most 20 uV/C | 22.1 at 2.4 GHz (5 samples) | 22.1 at typ sample 3, 2.4 GHz; also missed, by more, at 0.9 GHz, which the testbench does not run | missed, pending | extracted core |
 | bpsk_model (stretch) | at most 0 | 0 | 0 at every corner | met | model |
 | output_common_mode | -10 to 10 % | -3.06 | -4.16 at slow_cold | met | schematic |
 | amp_headroom | at least 100 mV | 70.1 (0.9 GHz) | -3.5 at slow_cold 0.9 GHz | missed, pending | extracted core |
