@@ -319,8 +319,8 @@ point of the balun with an ideal 10 uA reference, both run once at typical.
      - Not built (U1).
      - ``runs/diffamp_lift_attempts.md``.
    * - X1
-     - The error budget was of an earlier design (4.47 against 3.78 mV at typ), and offset_drift's 22.1 uV/C did
-       not say that it is at 2.4 GHz alone.
+     - The error budget was from the split of commit 0e3450d (4.47 against 3.78 mV at typ), and offset_drift's
+       22.1 uV/C did not say that it is at 2.4 GHz alone.
      - M
      - Split rerun, band named.
      - ``runs/offset-split.txt`` (commit 55427b0).

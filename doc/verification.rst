@@ -324,23 +324,25 @@ at 1.08 V.
 CPU time
 --------
 
-The times below are from the sign-off run of commit 9305778 on 2026-12-21 (``bash .ci/run`` in a fresh clone with an
-empty HOME, 8 cores, ``-j 8``). The whole run took 36.8 minutes and 282 CPU minutes (the shell's user time). The
-three configurations run at once, so the short ones use the cores that the long one leaves idle at its start. Each
-run is one single-threaded process (ngspice, or the model or register testbench in Verilator), and its time is the
-wall time of its run folder with eight or more runs sharing the machine, so it is an upper bound of its own CPU time.
-The trim testbench prints its own process time as cpu_s: 75.6 s a run on average, 51.2 s at 0.9 GHz and 100.0 s at
-2.4 GHz, and 120.3 s at most. The flow's router runs two threads. The layout's DRC, LVS and extraction, the builds
-of the model and the register, the unit tests and the known-answer decks, and the planted faults (61 s in
-``signoff/sixport_i.toml``) take about 3 minutes more.
+The times below are from the run of commit c03fe4e on 2026-12-22 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, ``-j 8``), whose figures are those of the sign-off run of commit 9305778 in every row. The whole run
+took 23.9 minutes and 180.7 CPU minutes (the shell's user time). The three configurations run at once, so the short
+ones use the cores that the long one leaves idle at its start. Each run is one single-threaded process (ngspice, or
+the model or register testbench in Verilator), and its time is the wall time of its run folder with eight or more
+runs sharing the machine, so it is an upper bound of its own CPU time. The trim testbench prints its own process
+time as cpu_s: 46.0 s a run on average, 31.9 s at 0.9 GHz and 60.2 s at 2.4 GHz, and 80.4 s at most. The flow's
+router runs two threads. The layout's DRC, LVS and extraction, the builds of the model and the register, the unit
+tests and the known-answer decks, and the planted faults (53 s in ``signoff/sixport_i.toml``) take about 3 minutes
+more.
 
-The run is over the 30 minutes and the 190 CPU minutes aimed at, so a machine with 2 cores would not end it within
-120 minutes, and the case is on the pending list. The trim testbench is 203 of the 287 minutes of folder time. Its
-reads wait 180 ns after the LO is switched on and 120 ns after the code change, because the LO-on offset has a tail
-of 40 to 60 ns (failure notes), where the sign-off run of commit c0e215b read at 50 ns, unsettled, and took 27.4
-minutes and 206 CPU minutes in all. The first run of this work, of commit 45b2cce, took 38.1 minutes and 283 CPU
-minutes with the same trim testbench, and the run of commit b409d50 gave the same figures in 29.6 minutes and 224 CPU
-minutes.
+The same netlists gave the same figures in 36.8 minutes and 282 CPU minutes in the sign-off run of commit 9305778,
+where the trim testbench's own process time was 75.6 s a run against 46.0 s here, and in 29.6 minutes and 224 CPU
+minutes in the run of commit b409d50. The same work took 1.6 times the process time there, so the time follows the
+machine that runs it. Three of the four runs since the reads wait for the LO-on tail (with 38.1 minutes and 283 CPU
+minutes for commit 45b2cce) were over the 30 minutes or the 190 CPU minutes aimed at, so the case stays on the
+pending list. The trim testbench is 123 of the 184 minutes of folder time. Its reads wait
+180 ns after the LO is switched on and 120 ns after the code change, because the LO-on offset has a tail of 40 to
+60 ns (failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -352,81 +354,81 @@ minutes.
      - Total (min)
    * - trim
      - 160
-     - 76.0
-     - 202.7
+     - 46.2
+     - 123.3
    * - beat
      - 18
-     - 46.2
-     - 13.9
-   * - drift
-     - 5
-     - 154.8
-     - 12.9
+     - 36.2
+     - 10.9
    * - isolation and isolation_mismatch
      - 48
-     - 15.7
-     - 12.6
+     - 12.7
+     - 10.1
+   * - drift
+     - 5
+     - 112.7
+     - 9.4
    * - compression
      - 8
-     - 92.6
-     - 12.4
+     - 60.3
+     - 8.0
    * - demod
      - 8
-     - 64.1
-     - 8.5
+     - 36.9
+     - 4.9
    * - model
      - 4
-     - 74.9
-     - 5.0
-   * - phase
-     - 4
-     - 54.8
-     - 3.7
+     - 45.3
+     - 3.0
    * - core: core_beat
      - 3
-     - 60.6
-     - 3.0
+     - 50.0
+     - 2.5
+   * - phase
+     - 4
+     - 31.8
+     - 2.1
    * - bpsk
      - 4
-     - 42.6
-     - 2.8
-   * - flow
-     - 1
-     - 135.4
-     - 2.3
+     - 30.8
+     - 2.1
    * - model_output
      - 4
-     - 31.3
-     - 2.1
+     - 28.0
+     - 1.9
+   * - flow
+     - 1
+     - 98.0
+     - 1.6
    * - register_trim
      - 4
-     - 15.5
-     - 1.0
+     - 14.2
+     - 0.9
    * - startup
      - 4
-     - 9.8
-     - 0.7
+     - 5.7
+     - 0.4
    * - supply
      - 2
-     - 12.3
-     - 0.4
+     - 8.4
+     - 0.3
    * - logic
      - 1
-     - 20.1
-     - 0.3
+     - 13.5
+     - 0.2
    * - phase_carries
      - 5
-     - 2.4
+     - 2.1
      - 0.2
    * - loop
      - 4
-     - 2.0
+     - 1.2
      - 0.1
    * - crossings: beat, loop, startup
      - 5
      - -
-     - 2.2
+     - 1.6
    * - all
      - 292
      - -
-     - 286.7
+     - 183.5
