@@ -125,9 +125,9 @@ PASS, and `signoff/sixport_i.toml` ends SIGNOFF OPEN on amp_headroom alone. The 
 holds that row, the LO drive and its rows, the combiner's load control, the LO-on tail, the testbenches without a
 settling check yet, the model's compression at 0.9 GHz, the stretch row offset_drift and the CPU time, each with its
 reason. The whole run took 36.8 minutes and 282 CPU minutes on 8 cores, and gave the same figures in 29.6 minutes
-and 224 CPU minutes in the run of commit b409d50 and in 23.9 minutes and 180.7 CPU minutes in that of commit c03fe4e,
-where the same trim runs took 0.61 times the process time. Three of the four runs since the trim testbench's reads
-wait for the LO-on tail were over the 190 CPU minutes aimed at (verification chapter, CPU time).
+and 224 CPU minutes in the run of commit b409d50 and in 23.9 minutes and 180.7 CPU minutes in that of commit c03fe4e.
+Three of the four runs since the trim testbench's reads wait for the LO-on tail were over the 190 CPU minutes aimed
+at, and the time follows the machine (verification chapter, CPU time).
 
 ## Use
 
