@@ -24,7 +24,7 @@ testbench simulates its capacitance-only extraction. The other blocks are still 
 
 The picture is made from the layout by `make plots` (`layout/plot.py`).
 
-The core is 154 by 216 um. The combiner pair, the detector pair and their loads sit in one column on the symmetry
+The core is 154 by 223 um, as `layout/core.py` prints it. The combiner pair, the detector pair and their loads sit in one column on the symmetry
 axis, each pair ABBA with dummies at both ends, with the coupling capacitors mirrored beside them and a ptap guard
 ring around all.
 
